@@ -1,0 +1,41 @@
+.subckt bias AVDD AVSS IREF PD VBN VBP VCN VCP IBT IBC
+
+* power-down
+XMPI PDB PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPPI PDB PD AVDD AVDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+* series switch opens the pin, so a reference left on draws nothing; l=0.3u for low leakage
+XMS IREF PDB NR AVSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPR NR PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPPB BP PDB AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPC VCN PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPPC VCP PDB AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* every mirror is built of 2 um fingers at l=8u, so ratios hold without width effects
+* (a 2.5 um device carried 20% less current per um than a 10 um one)
+
+* reference diode, 10 uA, five fingers
+XMR NR NR AVSS AVSS sg13_lv_nmos w=10u l=8u ng=5 as=1.9p ad=1.9p ps=14.4u pd=14.4u
+
+* turnaround to the pmos mirrors, 2 uA
+XMT BP NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPT BP BP AVDD AVDD sg13_lv_pmos w=8u l=8u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u
+
+* dac references, 2 uA each (four sub-units)
+XPN VBN BP AVDD AVDD sg13_lv_pmos w=8u l=8u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u
+XMP VBP NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* tia and comparator, 2.5 uA each
+XPBT IBT BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
+XPBC IBC BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
+
+* cascode gates: a sub-unit-sized diode at four times the sub-unit current sits about one
+* saturation voltage plus a cascode vgs from its rail, and tracks the mirrors over corners
+XPCN VCN BP AVDD AVDD sg13_lv_pmos w=8u l=8u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u
+XMCN VCN VCN AVSS AVSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCP VCP NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPCP VCP VCP AVDD AVDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* estimated wire loads
+cw_bp BP AVSS 40f
+cw_nr NR AVSS 40f
+.ends bias

@@ -1,0 +1,43 @@
+.subckt tia_amp AVDD AVSS INM INP OUT IBIAS PD
+
+* power-down
+XMPI PDB PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPPI PDB PD AVDD AVDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMPB IBIAS PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPPL ML PDB AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPPO O1 PDB AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bias diode, 2.5 uA
+XMB IBIAS IBIAS AVSS AVSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* input pair, weak inversion so the 0.6 V common mode leaves the tail 0.2 V at ss;
+* nmos current sources at l=4u, since short nmos here have an early voltage under 1 V
+XMT TAIL IBIAS AVSS AVSS sg13_lv_nmos w=4u l=4u ng=4 as=0.85p ad=0.85p ps=7.4u pd=7.4u
+XM1 ML INM TAIL AVSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XM2 O1 INP TAIL AVSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XM3 ML ML AVDD AVDD sg13_lv_pmos w=4u l=1u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u
+XM4 O1 ML AVDD AVDD sg13_lv_pmos w=4u l=1u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u
+
+* class-a output, 40 uA: sinks the full 31.5 uA of the source array through the feedback
+* resistor with margin; m5 wide enough to source 72 uA at 0.18 V across it (0.9 V out at 1.08 V)
+XM5 OUT O1 AVDD AVDD sg13_lv_pmos w=32u l=1u ng=16 as=5.8p ad=5.8p ps=44u pd=44u
+XM6 OUT IBIAS AVSS AVSS sg13_lv_nmos w=16u l=4u ng=16 as=2.9p ad=2.9p ps=24u pd=24u
+
+* miller compensation with nulling resistor
+XRZ O1 CZ AVSS rppd w=1u l=30u b=0
+XCC CZ OUT cap_cmim w=25u l=25u
+
+cw_o1 O1 AVSS 10f
+.ends tia_amp
+
+.subckt tia_feedback SUM VDAC AVSS
+* r = lsb / (2 sub-units), 9.375 kohm nominal
+XRF VDAC SUM AVSS rppd w=1u l=35u b=0
+XCF VDAC SUM cap_cmim w=12u l=12u
+.ends tia_feedback
+
+.subckt tia AVDD AVSS SUM VMID VDAC IBIAS PD
+XA AVDD AVSS SUM VMID VDAC IBIAS PD tia_amp
+XF SUM VDAC AVSS tia_feedback
+cw_vdac VDAC AVSS 50f
+.ends tia
