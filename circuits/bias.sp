@@ -20,9 +20,9 @@ XMR NR NR AVSS AVSS sg13_lv_nmos w=10u l=8u ng=5 as=1.9p ad=1.9p ps=14.4u pd=14.
 XMT BP NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPT BP BP AVDD AVDD sg13_lv_pmos w=8u l=8u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u
 
-* dac references, 2 uA each (four sub-units)
-XPN VBN BP AVDD AVDD sg13_lv_pmos w=8u l=8u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u
-XMP VBP NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dac references, 4 uA each (eight sub-units)
+XPN VBN BP AVDD AVDD sg13_lv_pmos w=16u l=8u ng=8 as=3.1p ad=3.1p ps=22u pd=22u
+XMP VBP NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u
 
 * tia and comparator, 2.5 uA each
 XPBT IBT BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u

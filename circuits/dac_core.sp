@@ -1,14 +1,15 @@
 .subckt dac_unit_n OUT G VB VS
-* long mirror for matching, gm/id about 9 at 0.5 uA (sub-unit current)
-XMM X VB VS VS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* cascode and power gate, weak inversion so it needs under 0.1 V
-XMC OUT G X VS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* mirror at 0.5 uA, gm/id about 13 (1 uA/um at l=3u); 1.5 um2 keeps sigma(i)/i near 4%,
+* and no larger, because the gate charge it dumps on VBN at turn-on decays with area
+XMM X VB VS VS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cascode and power gate, weak inversion so it needs under 0.1 V; small for a light gate line
+XMC OUT G X VS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends dac_unit_n
 
 .subckt dac_unit_p OUT G VB VS
-* wider than the nmos for equal area at half the mobility
-XMM X VB VS VS sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMC OUT G X VS sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.5 uA at gm/id about 12 (0.5 uA/um at l=2u), 2 um2 of gate
+XMM X VB VS VS sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC OUT G X VS sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dac_unit_p
 
 * cascode gate to VC when EN, else to AVSS
@@ -37,23 +38,40 @@ XPPI PDB PD AVDD AVDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2
 XMPD VBN PD AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPPD VBP PDB AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* mirror references, four sub-units each, fed 2 uA into VBN and out of VBP
-XMRN0 XRN0 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRN1 XRN1 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRN2 XRN2 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRN3 XRN3 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCRN0 VBN VCN XRN0 AVSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCRN1 VBN VCN XRN1 AVSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCRN2 VBN VCN XRN2 AVSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCRN3 VBN VCN XRN3 AVSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRP0 XRP0 VBP AVDD AVDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRP1 XRP1 VBP AVDD AVDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRP2 XRP2 VBP AVDD AVDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRP3 XRP3 VBP AVDD AVDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCRP0 VBP VCP XRP0 AVDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCRP1 VBP VCP XRP1 AVDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCRP2 VBP VCP XRP2 AVDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCRP3 VBP VCP XRP3 AVDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* mirror references, eight sub-units each, fed 4 uA into VBN and out of VBP; eight so that
+* VBN and VBP recover from the turn-on kick of b4 with a time constant near 40 ns
+XMRN0 XRN0 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRN1 XRN1 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRN2 XRN2 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRN3 XRN3 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRN4 XRN4 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRN5 XRN5 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRN6 XRN6 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRN7 XRN7 VBN AVSS AVSS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRN0 VBN VCN XRN0 AVSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRN1 VBN VCN XRN1 AVSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRN2 VBN VCN XRN2 AVSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRN3 VBN VCN XRN3 AVSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRN4 VBN VCN XRN4 AVSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRN5 VBN VCN XRN5 AVSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRN6 VBN VCN XRN6 AVSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCRN7 VBN VCN XRN7 AVSS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRP0 XRP0 VBP AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP1 XRP1 VBP AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP2 XRP2 VBP AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP3 XRP3 VBP AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP4 XRP4 VBP AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP5 XRP5 VBP AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP6 XRP6 VBP AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP7 XRP7 VBP AVDD AVDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCRP0 VBP VCP XRP0 AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCRP1 VBP VCP XRP1 AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCRP2 VBP VCP XRP2 AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCRP3 VBP VCP XRP3 AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCRP4 VBP VCP XRP4 AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCRP5 VBP VCP XRP5 AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCRP6 VBP VCP XRP6 AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCRP7 VBP VCP XRP7 AVDD sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * gate-line switches, bit 0 is the half unit
 XSN0 NEN0 VCN GN0 AVDD AVSS gate_switch_n
@@ -70,8 +88,8 @@ XSP4 PEN4 VCP GP4 AVDD AVSS gate_switch_p
 XSP5 PEN5 VCP GP5 AVDD AVSS gate_switch_p
 
 * cascode-gate reservoirs, so a b4 turn-on dips VCN and VCP by under 10 mV
-XCVN VCN AVSS cap_cmim w=30u l=30u
-XCVP AVDD VCP cap_cmim w=30u l=30u
+XCVN VCN AVSS cap_cmim w=40u l=40u
+XCVP AVDD VCP cap_cmim w=40u l=40u
 
 * sink array, 63 sub-units and a spare
 xnu0_00 SUM GN0 VBN AVSS dac_unit_n
