@@ -1,0 +1,142 @@
+whole channel from power-down release: conversions of one level, untrimmed unless iref and vmid are set
+.param frames=2
+.param iref=10u
+.param lsb={0.6/64}
+.param period=390.625n tc0=100n
+* levels: codes 1 and 62 near the ends, 2.3 lsb each side of mid-rail,
+* a quarter lsb above the b4 transition of each array
+.param vlevel={level==1 ? 0.3+1*lsb : level==2 ? 0.6-16.25*lsb : level==3 ? 0.6-2.3*lsb :
++ level==4 ? 0.6+2.3*lsb : level==5 ? 0.6+16.75*lsb : 0.3+62*lsb}
+.param vfar={vlevel < 0.6 ? 0.9 : 0.3}
+* release a quarter period before rising edge 3; the first hold is nine edges later
+.param n_release=3 n_hold=12
+.param t_release={tc0 + n_release*period - period/4}
+.param t_hold1={tc0 + n_hold*period}
+.param t_far1={t_hold1 + 2*period}
+.param t_back={t_hold1 + 11*period}
+.param t_hold2={t_hold1 + 16*period}
+.param t_far2={t_hold2 + 2*period}
+.param t_stop={frames==1 ? t_hold1 + 12*period : t_hold2 + 12*period}
+.csparam vddc={vdd}
+.csparam periodc={period}
+.csparam vlevelc={vlevel}
+.csparam thold1c={t_hold1}
+.csparam thold2c={t_hold2}
+.csparam tstopc={t_stop}
+.csparam framesc={frames}
+.csparam treleasec={t_release}
+
+* supplies; the controller has its own, so AVDD alone is metered
+vdd AVDD 0 {vdd}
+vdvdd DVDD 0 {vdd}
+vmid VMID 0 {vmid}
+
+* reference current from a pmos source on its own supply
+vref VREF 0 {vdd}
+iset RS 0 {iref}
+xps RS RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xpo IREF RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* clock and power-down through kit inverters
+vclkb CLKB 0 pulse({vdd} 0 {tc0 - 1n} 2n 2n {period/2 - 2n} {period})
+xclk CLK CLKB DVDD 0 sg13g2_inv_1
+vpdb PDB 0 pwl(0 0 {t_release} 0 {t_release + 2n} {vdd})
+xpd PD PDB DVDD 0 sg13g2_inv_1
+
+* input from 10 kohm with 20 ns edges; it moves to the far end after each hold
+* (the multiplexer's next channel) and returns for the second sample
+vsrc SRC 0 pwl(0 {vlevel} {t_far1} {vlevel} {t_far1 + 20n} {vfar} {t_back} {vfar}
++ {t_back + 20n} {vlevel} {t_far2} {vlevel} {t_far2 + 20n} {vfar})
+rsrc SRC VIN 10k
+
+.include $ROOT/circuits/delsar.sp
+xdut AVDD 0 DVDD 0 VIN VMID IREF CLK PD D0 D1 D2 D3 D4 D5 DV delsar
+* outputs loaded by a standard-cell input each
+xl0 L0 D0 DVDD 0 sg13g2_inv_1
+xl1 L1 D1 DVDD 0 sg13g2_inv_1
+xl2 L2 D2 DVDD 0 sg13g2_inv_1
+xl3 L3 D3 DVDD 0 sg13g2_inv_1
+xl4 L4 D4 DVDD 0 sg13g2_inv_1
+xl5 L5 D5 DVDD 0 sg13g2_inv_1
+xlv LV DV DVDD 0 sg13g2_inv_1
+
+.options method=gear reltol=1e-4
+.control
+save v(dv) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.trk) i(vdd)
+tran 5n $&tstopc
+let half = vddc/2
+let lsbv = 0.6/64
+
+* a failed measure keeps its old value, so every one starts from an impossible -1
+let t_trk1 = -1
+let t_trk2 = -1
+let t_dv1 = -1
+let t_dv2 = -1
+
+* the holds must fall where the input schedule expects them
+meas tran t_trk1 when v(xdut.trk)=half fall=1
+let skew = abs(t_trk1 - thold1c)
+if framesc = 2
+  meas tran t_trk2 when v(xdut.trk)=half fall=2
+  let skew = max(skew, abs(t_trk2 - thold2c))
+end
+if skew > 30e-9
+  echo "channel: holds at $&t_trk1 and $&t_trk2, schedule expects $&thold1c and $&thold2c"
+  quit 1
+end
+
+meas tran t_dv1 when v(dv)=half rise=1
+if framesc = 2
+  meas tran t_dv2 when v(dv)=half rise=2
+end
+if t_dv1 < 0 or (framesc = 2 and t_dv2 < 0)
+  echo "channel: no data-valid strobe"
+  quit 1
+end
+
+let ideal = floor((vlevelc - 0.3)/lsbv + 0.5)
+let worst = 0
+let which = 1
+while which <= framesc
+  if which = 1
+    let tread = t_dv1 + periodc/2
+  else
+    let tread = t_dv2 + periodc/2
+  end
+  let code = 0
+  let weight = 1
+  let bit = 0
+  while bit < 6
+    let dbit = -1
+    meas tran dbit find v(d$&bit) at=tread
+    if dbit < 0
+      echo "channel: no level on d$&bit"
+      quit 1
+    end
+    let code = code + weight*(dbit > half)
+    let weight = 2*weight
+    let bit = bit + 1
+  end
+  let error = abs(code - ideal)
+  echo "conversion $&which: code $&code, ideal $&ideal"
+  if error > worst
+    let worst = error
+  end
+  let which = which + 1
+end
+echo "max_error_lsb = $&worst"
+
+* the first strobe counts as a wake-up only with a code within 1 lsb
+if worst <= 1
+  let first_valid = (t_dv1 - treleasec)*1e6
+  echo "first_valid_us = $&first_valid"
+end
+
+* mean analog power over the frame between the two strobes
+if framesc = 2
+  meas tran iavdd avg i(vdd) from=t_dv1 to=t_dv2
+  let power = -iavdd*vddc*1e6
+  echo "active_power_uw = $&power"
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+whole channel held in power-down with the reference current left on
+.param iref=10u
+.param period=390.625n
+.csparam vddc={vdd}
+
+vdd AVDD 0 {vdd}
+vdvdd DVDD 0 {vdd}
+vmid VMID 0 {vmid}
+
+* the reference stays on; its pmos source saturates against its own supply once the pin opens
+vref VREF 0 {vdd}
+iset RS 0 {iref}
+xps RS RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xpo IPIN RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+vpin IPIN IREF 0
+
+* clock running, power-down held, both through kit inverters
+vclkb CLKB 0 pulse({vdd} 0 100n 2n 2n {period/2 - 2n} {period})
+xclk CLK CLKB DVDD 0 sg13g2_inv_1
+vpdb PDB 0 0
+xpd PD PDB DVDD 0 sg13g2_inv_1
+
+vsrc SRC 0 0.75
+rsrc SRC VIN 10k
+
+.include $ROOT/circuits/delsar.sp
+xdut AVDD 0 DVDD 0 VIN VMID IREF CLK PD D0 D1 D2 D3 D4 D5 DV delsar
+
+.options method=gear reltol=1e-4
+.control
+save i(vdd) i(vpin)
+tran 5n 20u
+* leakage settles slowly through the floating bias lines: average the last 5 us
+meas tran iavdd avg i(vdd) from=15u to=20u
+meas tran ipin avg i(vpin) from=15u to=20u
+let idd = (-iavdd + ipin)*1e9
+echo "idd_na = $&idd"
+let pin_na = ipin*1e9
+echo "iref_pin_na = $&pin_na"
+.endc
+.end

@@ -1,0 +1,26 @@
+export DESIGN_NAME = sar_ctrl
+export PLATFORM    = ihp-sg13g2
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sar_ctrl.sv
+export SDC_FILE      = $(PROJECT_ROOT)/flow/sar_ctrl.sdc
+
+# the stock Verilog reader does not take the SystemVerilog source
+export SYNTH_HDL_FRONTEND = slang
+
+# timed and repaired at both library corners
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.60
+
+# the Liberty fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+export HOLD_SLACK_MARGIN = 0.1
+
+# decap cells stay out of the fill
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
