@@ -1,7 +1,8 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl gmid logic test main clean
+.PHONY: all deps ctrl gmid logic test main clean
+LEVEL ?= 3
 
 all: ctrl
 
@@ -14,8 +15,16 @@ gmid:
 logic:
 	bash benches/logic/run.sh
 
-test:
+deps:
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+test: deps
 	$(PYTHON) -m pytest -q model/tests
+
+# one whole-channel run at tt: two conversions of input level $(LEVEL) (1 to 6) after power-down release
+main: deps ctrl
+	signoff sim signoff/delsar.toml channel --corner tt --at level=$(LEVEL) --out build/main
+	@grep -h "^conversion [12]:" build/main/spec/channel/*/run.log
 
 clean:
 	rm -rf build

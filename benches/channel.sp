@@ -38,9 +38,14 @@ xps RS RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16
 xpo IREF RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
 * clock and power-down through kit inverters
-vclkb CLKB 0 pulse({vdd} 0 {tc0 - 1n} 2n 2n {period/2 - 2n} {period})
+* a real source impedance: an inverter driven straight from an ideal source stalls the solver
+vclkb CLKS 0 pulse({vdd} 0 {tc0 - 1n} 2n 2n {period/2 - 2n} {period})
+rclk CLKS CLKB 5k
+cclk CLKB 0 100f
 xclk CLK CLKB DVDD 0 sg13g2_inv_1
-vpdb PDB 0 pwl(0 0 {t_release} 0 {t_release + 2n} {vdd})
+vpdb PDS 0 pwl(0 0 {t_release} 0 {t_release + 2n} {vdd})
+rpd PDS PDB 5k
+cpd PDB 0 100f
 xpd PD PDB DVDD 0 sg13g2_inv_1
 
 * input from 10 kohm with 20 ns edges; it moves to the far end after each hold
@@ -49,6 +54,7 @@ vsrc SRC 0 pwl(0 {vlevel} {t_far1} {vlevel} {t_far1 + 20n} {vfar} {t_back} {vfar
 + {t_back + 20n} {vlevel} {t_far2} {vlevel} {t_far2 + 20n} {vfar})
 rsrc SRC VIN 10k
 
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/delsar.sp
 xdut AVDD 0 DVDD 0 VIN VMID IREF CLK PD D0 D1 D2 D3 D4 D5 DV delsar
 * outputs loaded by a standard-cell input each
@@ -67,7 +73,7 @@ tran 5n $&tstopc
 let half = vddc/2
 let lsbv = 0.6/64
 
-* a failed measure keeps its old value, so every one starts from an impossible -1
+* a failed measure keeps its old value, so every one starts from an impossible value
 let t_trk1 = -1
 let t_trk2 = -1
 let t_dv1 = -1
@@ -107,13 +113,13 @@ while which <= framesc
   let weight = 1
   let bit = 0
   while bit < 6
-    let dbit = -1
-    meas tran dbit find v(d$&bit) at=tread
-    if dbit < 0
+    let dbit = -10
+    meas tran dbit find v(d$&bit) at=$&tread
+    if dbit = -10
       echo "channel: no level on d$&bit"
       quit 1
     end
-    let code = code + weight*(dbit > half)
+    let code = code + weight*(dbit gt half)
     let weight = 2*weight
     let bit = bit + 1
   end
@@ -134,7 +140,12 @@ end
 
 * mean analog power over the frame between the two strobes
 if framesc = 2
-  meas tran iavdd avg i(vdd) from=t_dv1 to=t_dv2
+  let iavdd = 1
+  meas tran iavdd avg i(vdd) from=$&t_dv1 to=$&t_dv2
+  if iavdd = 1
+    echo "channel: no supply current"
+    quit 1
+  end
   let power = -iavdd*vddc*1e6
   echo "active_power_uw = $&power"
 end

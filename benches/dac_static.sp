@@ -1,6 +1,9 @@
 dac static transfer: 64 levels of bias, dac core and tia
 .param iref=10u
+* sparse=1 visits the four levels that the trim needs (0, 31, 32, 63) and skips the rest
+.param sparse=0
 .csparam vddc={vdd}
+.csparam sparsec={sparse}
 
 * supplies and a reference current from a pmos source on its own supply
 vdd AVDD 0 {vdd}
@@ -66,6 +69,12 @@ while j < 64
   echo $&j $&level >> levels.txt
   destroy
   let j = j + 1
+  if sparsec = 1 and j = 1
+    let j = 31
+  end
+  if sparsec = 1 and j = 33
+    let j = 63
+  end
 end
 .endc
 .end

@@ -15,14 +15,19 @@ xpo IPIN RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=
 vpin IPIN IREF 0
 
 * clock running, power-down held, both through kit inverters
-vclkb CLKB 0 pulse({vdd} 0 100n 2n 2n {period/2 - 2n} {period})
+vclkb CLKS 0 pulse({vdd} 0 100n 2n 2n {period/2 - 2n} {period})
+rclk CLKS CLKB 5k
+cclk CLKB 0 100f
 xclk CLK CLKB DVDD 0 sg13g2_inv_1
-vpdb PDB 0 0
+vpdb PDS 0 0
+rpd PDS PDB 5k
+cpd PDB 0 100f
 xpd PD PDB DVDD 0 sg13g2_inv_1
 
 vsrc SRC 0 0.75
 rsrc SRC VIN 10k
 
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/delsar.sp
 xdut AVDD 0 DVDD 0 VIN VMID IREF CLK PD D0 D1 D2 D3 D4 D5 DV delsar
 
@@ -31,8 +36,15 @@ xdut AVDD 0 DVDD 0 VIN VMID IREF CLK PD D0 D1 D2 D3 D4 D5 DV delsar
 save i(vdd) i(vpin)
 tran 5n 20u
 * leakage settles slowly through the floating bias lines: average the last 5 us
+* a failed measure keeps its old value: start both where no real current can be
+let iavdd = 1
+let ipin = -1
 meas tran iavdd avg i(vdd) from=15u to=20u
 meas tran ipin avg i(vpin) from=15u to=20u
+if iavdd = 1 or ipin = -1
+  echo "powerdown: no supply or pin current"
+  quit 1
+end
 let idd = (-iavdd + ipin)*1e9
 echo "idd_na = $&idd"
 let pin_na = ipin*1e9

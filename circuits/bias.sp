@@ -11,21 +11,23 @@ XMPC VCN PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XPPC VCP PDB AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * every mirror is built of 2 um fingers at l=8u, so ratios hold without width effects
-* (a 2.5 um device carried 20% less current per um than a 10 um one)
+* (a 2.5 um device carried 20% less current per um than a 10 um one); l=8u for output resistance:
+* nmos at 1 uA/um gives gm/id 8.5 and gm/gds 62, pmos at 0.25 uA/um gm/id 9.0 and gm/gds 540
+* (gm/id tables, tt, |vds| 0.6 V)
 
 * reference diode, 10 uA, five fingers
-XMR NR NR AVSS AVSS sg13_lv_nmos w=10u l=8u ng=5 as=1.9p ad=1.9p ps=14.4u pd=14.4u
+XMR NR NR AVSS AVSS sg13_lv_nmos w=10u l=8u ng=5 as=1.9p ad=1.9p ps=14.4u pd=14.4u $ 1 uA/um: vgs 0.42 V, leaves the series switch its drop
 
 * turnaround to the pmos mirrors, 2 uA
 XMT BP NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPT BP BP AVDD AVDD sg13_lv_pmos w=8u l=8u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u
+XPT BP BP AVDD AVDD sg13_lv_pmos w=8u l=8u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u $ 0.25 uA/um: vsg 0.54 V, headroom at 1.08 V
 
 * dac references, 4 uA each (eight sub-units)
-XPN VBN BP AVDD AVDD sg13_lv_pmos w=16u l=8u ng=8 as=3.1p ad=3.1p ps=22u pd=22u
-XMP VBP NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u
+XPN VBN BP AVDD AVDD sg13_lv_pmos w=16u l=8u ng=8 as=3.1p ad=3.1p ps=22u pd=22u $ twice the turnaround: 4 uA
+XMP VBP NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ two of the reference's ten fingers: 4 uA
 
 * tia and comparator, 2.5 uA each
-XPBT IBT BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
+XPBT IBT BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u $ five fingers against the turnaround's four: 2.5 uA
 XPBC IBC BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
 
 * cascode gates: a sub-unit-sized diode at four times the sub-unit current sits about one

@@ -3,31 +3,31 @@
 * bias
 XMB0 IBIAS IBIAS AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reference, long for matching
 XMB1 bias_p IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of IBIAS into the pmos reference
-XMB2 bias_p bias_p switched AVDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2 bias_p bias_p switched AVDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pmos reference at 1.25 uA, mirrored into the tails
 XMB3 cascode bias_p switched AVDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter of IBIAS
 XMB4 cascode cascode AVSS AVSS sg13_lv_nmos w=0.2u l=6u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ narrow and long: vgs sits a drain margin above the sinks
 
 * power-down
 * the analog core hangs from one header, because the long nmos mirrors leak tens of nA when hot
 XMH switched PD AVDD AVDD sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 20 mV drop at 14 uA, slow; l=0.3u leaks a tenth of minimum length
-XMP0 pd_b PD AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP0 pd_b PD AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum-size power-down switches
 XMP1 pd_b PD AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2 IBIAS PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP3 cascode PD AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP4 bias_p pd_b switched AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * preamp, nmos pair
-XM1 pre_n INP tail_n AVSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion for gm/id, small gate load on the hold node
+XM1 pre_n INP tail_n AVSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, 1 uA/um: gm/id about 24 in weak inversion (table, l=0.25u), small gate load on the hold node
 XM2 pre_p INN tail_n AVSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM3 tail_n IBIAS AVSS AVSS sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 4 uA
 
 * preamp, pmos pair folded into the same loads
-XM4 fold_n INP tail_p tail_p sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ body on source keeps vsg low at the top of the range
+XM4 fold_n INP tail_p tail_p sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA, 0.5 uA/um: gm/id about 21 (table, l=0.25u); body on source keeps vsg low at the top of the range
 XM5 fold_p INN tail_p tail_p sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM6 tail_p bias_p switched AVDD sg13_lv_pmos w=6.4u l=1u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 4 uA
 XM7 fold_n IBIAS AVSS AVSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 3 uA, 1 uA above half the pmos tail
 XM8 fold_p IBIAS AVSS AVSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XM9 pre_n cascode fold_n AVSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM9 pre_n cascode fold_n AVSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ folding cascode; l=0.5u keeps its output resistance well above the 55 kohm load
 XM10 pre_p cascode fold_p AVSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * preamp loads
@@ -50,14 +50,14 @@ cw_follow_n follow_n AVSS 1f $ wire estimate
 
 * latch
 XM15 latch_tail bias_p switched AVDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2.5 uA
-XM16 latch_p follow_n latch_tail latch_tail sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM16 latch_p follow_n latch_tail latch_tail sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ latch input pair driven by the followers
 XM17 latch_n follow_p latch_tail latch_tail sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM18 latch_p latch_n AVSS AVSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ lower gm than the input pair, so the reset noise counts less
 XM19 latch_n latch_p AVSS AVSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XM20 latch_p short latch_n AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while LAT is low
 XM21 latch_p latch_n head AVDD sg13_lv_pmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ weak: full swing after the nmos pair has decided
 XM22 latch_n latch_p head AVDD sg13_lv_pmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XM23 head short switched AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM23 head short switched AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cuts the weak pmos pair while the latch is shorted
 XC5 latch_p AVSS cap_cmim w=3u l=3u $ 14 fF: lower reset noise
 XC6 latch_n AVSS cap_cmim w=3u l=3u
 cw_latch_p latch_p AVSS 1f $ wire estimate
@@ -74,7 +74,7 @@ XM28 short lat_d AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 XM29 short lat_d AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * gated set and reset
-XM30 set_b LAT AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM30 set_b LAT AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gated set and reset and the sr latch: minimum logic sizes, loads are a few fF
 XM31 set_b latch_p AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM32 set_b latch_p set_s AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM33 set_s LAT AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

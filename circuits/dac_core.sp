@@ -1,5 +1,6 @@
 .subckt dac_unit_n OUT G VB VS
-* mirror at 0.5 uA, gm/id about 13 (1 uA/um at l=3u); 1.5 um2 keeps sigma(i)/i near 4%,
+* mirror at 0.5 uA, 1 uA/um at l=3u: gm/id 11.3 to 14.5 between the table's l=4u and l=2u;
+* 1.5 um2 keeps sigma(i)/i near 4%,
 * and no larger, because the gate charge it dumps on VBN at turn-on decays with area
 XMM X VB VS VS sg13_lv_nmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cascode and power gate, weak inversion so it needs under 0.1 V; small for a light gate line
@@ -7,7 +8,7 @@ XMC OUT G X VS sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.6
 .ends dac_unit_n
 
 .subckt dac_unit_p OUT G VB VS
-* 0.5 uA at gm/id about 12 (0.5 uA/um at l=2u), 2 um2 of gate
+* 0.5 uA, 0.5 uA/um at l=2u: gm/id 11.8 and gm/gds 270 (table); 2 um2 of gate
 XMM X VB VS VS sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC OUT G X VS sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends dac_unit_p

@@ -36,7 +36,7 @@ cw_cb cb AVSS 2f $ wire estimate
 cw_gate gate AVSS 2f $ wire estimate
 
 * switch, dummy and hold capacitor
-XMS VIN gate VH AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow for a small pedestal; ron of a few kohm still tracks in 2 ns of the 1.95 us
+XMS VIN gate VH AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow for a small pedestal; its ron is small beside the 10 kohm source
 XMD VH late VH AVSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half size, takes back the channel charge
 XCH VH AVSS cap_cmim w=18u l=18u $ 0.5 pF: kT/C 91 uV
 cw_vh_int VH AVSS 2f $ wire estimate

@@ -11,11 +11,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from extract import LEVEL_COUNT, ExtractionError, read_levels  # noqa: E402
+from extract import ExtractionError, read_levels  # noqa: E402
 
 LSB = 0.6 / 64
 BOTTOM = 0.3
 IREF_NOMINAL = 10e-6
+# both ends and the two levels either side of mid-rail set gain and offset
+TRIM_INDICES = (0, 31, 32, 63)
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -23,21 +25,21 @@ class BenchError(RuntimeError):
     pass
 
 
-def ideal_levels():
-    return BOTTOM + (np.arange(LEVEL_COUNT) + 0.5) * LSB
+def ideal_levels(indices=TRIM_INDICES):
+    return BOTTOM + (np.asarray(indices) + 0.5) * LSB
 
 
-def gain_trim(levels, iref):
+def gain_trim(levels, iref, indices=TRIM_INDICES):
     """IREF that makes the mean step one LSB; the levels scale with it."""
-    step = (levels[-1] - levels[0]) / (LEVEL_COUNT - 1)
+    step = (levels[-1] - levels[0]) / (indices[-1] - indices[0])
     if step <= 0:
         raise BenchError(f"static transfer falls or is flat (mean step {step:.3g} V)")
     return iref * LSB / step
 
 
-def offset_trim(levels, vmid):
+def offset_trim(levels, vmid, indices=TRIM_INDICES):
     """VMID that centres the levels on their ideal places; the levels follow it one for one."""
-    return vmid - float(np.mean(levels - ideal_levels()))
+    return vmid - float(np.mean(levels - ideal_levels(indices)))
 
 
 def deck_body(path):
@@ -67,10 +69,10 @@ def run_deck(folder, name, bench, overrides):
 
 
 def static_levels(folder, name, iref, vmid):
-    run_deck(folder, name, "benches/dac_static.sp", {"iref": iref, "vmid": vmid})
-    levels = read_levels(folder / "levels.txt")
+    run_deck(folder, name, "benches/dac_static.sp", {"iref": iref, "vmid": vmid, "sparse": 1})
+    levels = read_levels(folder / "levels.txt", TRIM_INDICES)
     (folder / "levels.txt").rename(folder / f"{name}_levels.txt")
-    return np.array([levels[index] for index in range(LEVEL_COUNT)])
+    return levels
 
 
 def figures(text, names):

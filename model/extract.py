@@ -41,7 +41,9 @@ def parse_number(text, path, number):
     return value
 
 
-def read_levels(path):
+def read_levels(path, indices=range(LEVEL_COUNT)):
+    """Levels of the given indices, in their order; any other index in the file is refused."""
+    indices = list(indices)
     levels = {}
     for number, content in data_lines(path):
         fields = content.split()
@@ -53,15 +55,17 @@ def read_levels(path):
             raise ExtractionError(f"{path}:{number}: index is not an integer: {fields[0]!r}")
         if not 0 <= index < LEVEL_COUNT:
             raise ExtractionError(f"{path}:{number}: index {index} outside 0..{LEVEL_COUNT - 1}")
+        if index not in indices:
+            raise ExtractionError(f"{path}:{number}: index {index} not expected here")
         if index in levels:
             raise ExtractionError(f"{path}:{number}: index {index} repeated")
         levels[index] = parse_number(fields[1], path, number)
 
-    missing = [index for index in range(LEVEL_COUNT) if index not in levels]
+    missing = [index for index in indices if index not in levels]
     if missing:
-        raise ExtractionError(f"{path}: {len(levels)} of {LEVEL_COUNT} levels, missing index "
+        raise ExtractionError(f"{path}: {len(levels)} of {len(indices)} levels, missing index "
                               f"{compact_ranges(missing)}")
-    return np.array([levels[index] for index in range(LEVEL_COUNT)])
+    return np.array([levels[index] for index in indices])
 
 
 def compact_ranges(indices):

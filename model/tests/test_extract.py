@@ -348,3 +348,26 @@ def test_lsb_must_be_positive(lsb):
 def test_turn_on_before_the_trace_fails():
     with pytest.raises(ExtractionError, match="after the turn-on"):
         extract.settling_error([1e-7, 1e-6], [0.0, 1.0], 0.0, 1.0, LSB)
+
+
+# the four levels of the trim
+
+TRIM = (0, 31, 32, 63)
+
+
+def test_chosen_levels_come_back_in_their_order(tmp_path):
+    levels = ideal_levels()
+    path = write_levels(tmp_path / "l", levels, order=(63, 0, 32, 31))
+    assert np.allclose(extract.read_levels(path, TRIM), levels[list(TRIM)])
+
+
+def test_a_missing_chosen_level_fails(tmp_path):
+    path = write_levels(tmp_path / "l", ideal_levels(), order=(0, 31, 63))
+    with pytest.raises(ExtractionError, match="3 of 4 levels, missing index 32"):
+        extract.read_levels(path, TRIM)
+
+
+def test_a_level_not_chosen_fails(tmp_path):
+    path = write_levels(tmp_path / "l", ideal_levels(), order=(0, 1, 31, 32, 63))
+    with pytest.raises(ExtractionError, match="index 1 not expected"):
+        extract.read_levels(path, TRIM)

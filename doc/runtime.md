@@ -1,0 +1,14 @@
+# Run times
+
+The whole-channel benches set the cost of a sign-off run, and the controller's transistors set the
+cost of each whole-channel transient.
+
+| run | simulated | wall time | conditions |
+|---|---|---|---|
+| `signoff sim signoff/delsar.toml channel --corner tt --at level=1,...,6 -j 6`, level 3 | 15.7 us: release, two frames of 16 cycles | 19.0 min | schematic, tt; six channel runs and one powerdown run shared the 8 cores |
+| the same run, one frame | 6.25 us | about 7.6 min | derived from the line above (73 s per simulated us) |
+| `signoff sim signoff/delsar.toml powerdown --corner fast` | 20 us, power-down held, clock running | 16 min | schematic, fast, alongside the six channel runs |
+
+One ngspice run uses one thread, so a sign-off run spreads its benches, levels and corners over the
+cores. `.ci/run` prints the wall time of each `signoff run` and of the whole job, with the user and
+system CPU time of its simulations.
