@@ -9,6 +9,11 @@ cost of each whole-channel transient.
 | the same run, one frame | 6.25 us | about 7.6 min | derived from the line above (73 s per simulated us) |
 | `signoff sim signoff/delsar.toml powerdown --corner fast` | 20 us, power-down held, clock running | 16 min | schematic, fast, alongside the six channel runs |
 
+A whole `signoff run signoff/delsar.toml -j 8` of the schematic took 53 minutes for its spec
+check (3,161 s) and 14 s for its two planted faults. Its 18 trimmed conversion runs, six two-frame
+channel runs, 43 static DAC runs (three corners and 40 mismatch seeds) and the 20 us power-down run
+made up nearly all of it.
+
 One ngspice run uses one thread, so a sign-off run spreads its benches, levels and corners over the
 cores. `.ci/run` prints the wall time of each `signoff run` and of the whole job, with the user and
 system CPU time of its simulations.
