@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import re
 import sys
 from collections import Counter
@@ -113,7 +114,10 @@ def main():
         sys.exit("synth_spice: " + "\nsynth_spice: ".join(errors))
 
     with open(options.spice, "w") as handle:
-        handle.write(f"* {options.top}, synthesised onto sg13g2_stdcell; kit cells come from its SPICE view\n")
+        handle.write(f"* {options.top}, synthesised onto sg13g2_stdcell by flow/synth_ctrl.sh; a build product\n")
+        # signoff includes this netlist as it is but drops a deck's own include of the kit's cells,
+        # so the netlist brings them; ngspice ignores a second, identical definition of a cell
+        handle.write(f".include {os.path.abspath(options.library)}\n")
         handle.write(f".subckt {options.top} {' '.join(required)}\n")
         handle.write("\n".join(lines) + "\n")
         handle.write(f".ends {options.top}\n")

@@ -18,7 +18,6 @@ BOTTOM = 0.3
 IREF_NOMINAL = 10e-6
 # both ends and the two levels either side of mid-rail set gain and offset
 TRIM_INDICES = (0, 31, 32, 63)
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class BenchError(RuntimeError):
@@ -52,11 +51,10 @@ def deck_body(path):
 def run_deck(folder, name, bench, overrides):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    cells = Path(os.environ["PDK_ROOT"]) / STDCELLS
     params = "".join(f".param {key}={float(value):.9g}\n" for key, value in overrides.items())
     deck = folder / f"{name}.sp"
     # the overriding .param lines come after the bench's own
-    deck.write_text(f"* {name}\n.include {header}\n.include {cells}\n.include {netlist}\n"
+    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n"
                     f"{deck_body(bench)}{params}.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as output:

@@ -47,8 +47,11 @@ with no message. A 49 ns delay of the input's return after R9, tried first, only
 was removed.
 
 **The whole-channel decks lacked the standard cells.** The channel and powerdown decks instantiate
-the synthesised controller, but did not include the kit's standard-cell SPICE, so every run stopped
-on an unknown subcircuit. Both decks now include it themselves, as the settling bench does.
+the synthesised controller, whose netlist did not define the kit's cells, so every run stopped on
+an unknown subcircuit (sg13g2_and2_1). An include of the kit's standard-cell SPICE in each deck was
+not enough, because signoff drops a deck's own include of kit cells and adds only the cells that
+the deck instantiates itself. The controller's SPICE netlist, which signoff includes as it is, now
+includes the kit's standard-cell SPICE, and the decks keep their own include for runs by hand.
 
 **The trim spent most of a conversion run on static levels.** Four full 64-level static runs took
 about 4 CPU-minutes of every conversion run. The trim needs only the two end levels and the two
