@@ -14,6 +14,11 @@ check (3,161 s) and 14 s for its two planted faults. Its 18 trimmed conversion r
 channel runs, 43 static DAC runs (three corners and 40 mismatch seeds) and the 20 us power-down run
 made up nearly all of it.
 
+`.ci/run` on a clean clone took 53.5 minutes in all: tests and synthesis under a minute, and
+`signoff run` 3,187 s of wall time with 376 CPU-minutes (22,583 s user, 51 s system) on 8 cores.
+That is over the 30 minutes that CI aims at; the channel and conversion transients make up most of
+it.
+
 One ngspice run uses one thread, so a sign-off run spreads its benches, levels and corners over the
 cores. `.ci/run` prints the wall time of each `signoff run` and of the whole job, with the user and
 system CPU time of its simulations.
