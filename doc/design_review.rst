@@ -95,7 +95,8 @@ Findings on the plan
      - minor
      - The SR latch's set and reset are gated by LAT, which falls three gate delays before the
        short acts.
-     - ``benches/comparator.sp`` (decisions held through track), and every whole-channel run.
+     - ``benches/comparator.sp`` (decisions held through track), run by hand with ``signoff sim``
+       at tt; it has no row, so ``signoff run`` skips it. Every whole-channel run also depends on it.
    * - m7
      - The common-mode range of the comparator and the TIA input pair at 0.6 V at ss, 1.08 V,
        0 C was not checked by reading.
