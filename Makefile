@@ -1,7 +1,9 @@
 PYTHON ?= python3
+# a Python with the klayout module, for the layout picture
+PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all deps ctrl gmid logic test main clean
+.PHONY: all deps ctrl gmid logic layout layout-png crossings comparator-offset test main clean
 LEVEL ?= 3
 
 all: ctrl
@@ -15,6 +17,22 @@ gmid:
 logic:
 	bash benches/logic/run.sh
 
+# the DAC core's GDS, which signoff/dac_core.toml and signoff/delsar.toml read (never committed)
+layout: deps
+	$(PYTHON) layout/dac_core.py --out build/layout/dac_core.gds
+
+# the committed picture of the DAC core
+layout-png: layout
+	$(PYTHON_EXE) layout/dac_core_png.py build/layout/dac_core.gds doc/dac_core.png
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+crossings: layout
+	$(PYTHON) flow/crossings.py --out build/crossings --cores 2
+
+# outside CI: the comparator's offset over 40 mismatch seeds at tt
+comparator-offset: layout
+	$(PYTHON) flow/comparator_offset.py --out build/offset --samples 40 --cores 2
+
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 
@@ -22,7 +40,7 @@ test: deps
 	$(PYTHON) -m pytest -q model/tests
 
 # one whole-channel run at tt: two conversions of input level $(LEVEL) (1 to 6) after power-down release
-main: deps ctrl
+main: deps ctrl layout
 	signoff sim signoff/delsar.toml channel --corner tt --at level=$(LEVEL) --out build/main
 	@grep -h "^conversion [12]:" build/main/spec/channel/*/run.log
 

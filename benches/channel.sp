@@ -8,8 +8,10 @@ whole channel from power-down release: conversions of one level, untrimmed unles
 .param vlevel={level==1 ? 0.3+1*lsb : level==2 ? 0.6-16.25*lsb : level==3 ? 0.6-2.3*lsb :
 + level==4 ? 0.6+2.3*lsb : level==5 ? 0.6+16.75*lsb : 0.3+62*lsb}
 .param vfar={vlevel < 0.6 ? 0.9 : 0.3}
-* release a quarter period before rising edge 3; the first hold is nine edges later
-.param n_release=3 n_hold=12
+* release a quarter period before rising edge 1, the first after the clock starts (edge 0 at
+* tc0): the run starts from the power-down operating point, so nothing before it needs simulating;
+* the first hold is nine edges later
+.param n_release=1 n_hold=10
 .param t_release={tc0 + n_release*period - period/4}
 .param t_hold1={tc0 + n_hold*period}
 .param t_far1={t_hold1 + 2*period}
@@ -36,6 +38,9 @@ vref VREF 0 {vdd}
 iset RS 0 {iref}
 xps RS RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xpo IREF RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* the reference's wire to the pin: without it IREF is a drain-only node of a few fF, and a fast
+* conversion stopped there with 'timestep too small' at a clock edge
+cpin IREF 0 200f
 
 * clock and power-down through kit inverters
 * a real source impedance: an inverter driven straight from an ideal source stalls the solver
@@ -66,9 +71,13 @@ xl4 L4 D4 DVDD 0 sg13g2_inv_1
 xl5 L5 D5 DVDD 0 sg13g2_inv_1
 xlv LV DV DVDD 0 sg13g2_inv_1
 
-.options method=gear reltol=1e-4
+* KLU: the whole channel is some 7,400 equations, where it factors faster than the default solver.
+* rshunt: at the slow corner (cold, 1.08 V) the power-down operating point that starts the run,
+* with the buffers' cores cut off by their headers, failed every gmin and source stepping; 1 Tohm
+* from each node gives the floating nodes a value (on the 0.5 pF hold node a time constant of 0.5 s)
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
-save v(dv) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.trk) i(vdd)
+save v(dv) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.trk) v(xdut.lat) v(xdut.vh) i(vdd)
 tran 5n $&tstopc
 let half = vddc/2
 let lsbv = 0.6/64
@@ -131,6 +140,38 @@ while which <= framesc
   let which = which + 1
 end
 echo "max_error_lsb = $&worst"
+
+* the held input at each of the seven latches of a conversion (sign, b4 to b0, r): its largest
+* change from the sign latch to any later latch of the same conversion
+let moved = 0
+let which = 1
+while which <= framesc
+  let rise = 7*(which - 1) + 1
+  let t_sign = -1
+  meas tran t_sign when v(xdut.lat)=half rise=$&rise
+  if t_sign = -1
+    echo "channel: no sign latch in conversion $&which"
+    quit 1
+  end
+  let vh_sign = -1
+  meas tran vh_sign find v(xdut.vh) at=$&t_sign
+  let k = 1
+  while k < 7
+    let rise = 7*(which - 1) + 1 + k
+    let t_lat = -1
+    meas tran t_lat when v(xdut.lat)=half rise=$&rise
+    let vh_lat = -1
+    meas tran vh_lat find v(xdut.vh) at=$&t_lat
+    if t_lat = -1 or vh_lat = -1 or vh_sign = -1
+      echo "channel: no held level at latch $&rise"
+      quit 1
+    end
+    let moved = max(moved, abs(vh_lat - vh_sign)/lsbv)
+    let k = k + 1
+  end
+  let which = which + 1
+end
+echo "hold_disturbance_lsb = $&moved"
 
 * the first strobe counts as a wake-up only with a code within 1 lsb
 if worst <= 1

@@ -18,7 +18,7 @@ vibias ibias_out ibias 0
 * inputs: INP through 10 kohm onto the 0.5 pF hold capacitor, INN from a low-impedance amplifier
 * a latch every 586 ns; levels change 290 ns before each latch
 * cycles 0 to 11: a 10 mV preset of the other sign, then 1 mV, at 0.3, 0.6 and 0.9 V
-* cycles 12 to 17: INP floats on the hold capacitor at 0.3, 0.6 and 0.9 V
+* cycles 12 to 17: INP floats on the hold capacitor at 0.3, 0.6 and 0.9 V, one latch each
 vcm cm 0 pwl(0 0.3 2454n 0.3 2455n 0.6 4798n 0.6 4799n 0.9 7142n 0.9 7143n 0.3 8314n 0.3 8315n 0.6 9486n 0.6 9487n 0.9)
 vdiff inp_source cm pwl(0 -10m 696n -10m 697n 1m 1282n 1m 1283n 10m 1868n 10m 1869n -1m 2454n -1m 2455n -10m
 + 3040n -10m 3041n 1m 3626n 1m 3627n 10m 4212n 10m 4213n -1m 4798n -1m 4799n -10m 5384n -10m 5385n 1m
@@ -31,6 +31,26 @@ vhold hold 0 pwl(0 1 7918n 1 7919n 0 8293n 0 8294n 1 9090n 1 9091n 0 9465n 0 946
 xhold inp 0 cap_cmim w=18.2u l=18.2u
 vinn_ac cm inn_source dc 0 ac 1
 rinn inn_source inn 1k noisy=0
+
+* the comparator as the top has it, for the hold disturbance: hold capacitor -> hold_buffer -> INP,
+* DAC -> hold_buffer -> INN; the hold at 0.31 V opens 100 ns before latch 12, then the DAC steps
+* from VMID by 16.5, 8, 4, 2 and 1 LSB towards it, 290 ns before latches 13 to 17
+vheld held_source 0 0.31
+rheld held_source held_switch 10k noisy=0
+sheld held_switch held hold_chain 0 bench_switch
+vhold_chain hold_chain 0 pwl(0 1 7332n 1 7333n 0)
+xheld held 0 cap_cmim w=18.2u l=18.2u
+vdac dac_source 0 pwl(0 0.6 7728n 0.6 7729n 0.4453125 8314n 0.4453125 8315n 0.3703125 8900n 0.3703125
++ 8901n 0.3328125 9486n 0.3328125 9487n 0.3140625 10072n 0.3140625 10073n 0.3046875)
+rdac dac_source dac 1k noisy=0
+xmo_held ibias_held mirror bench bench sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo_dac ibias_dac mirror bench bench sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmo_chain ibias_chain mirror bench bench sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbuf_held bench 0 held inp_chain ibias_held pd hold_buffer
+xbuf_dac bench 0 dac inn_chain ibias_dac pd hold_buffer
+xcmp_chain bench 0 inp_chain inn_chain lat outp_chain outn_chain ibias_chain pd comparator
+cw_inp_chain inp_chain 0 20f
+cw_inn_chain inn_chain 0 20f
 
 * LAT and PD through kit inverters; 18 latches, then power-down at 11.2 us
 vlat_b lat_b 0 pulse({vdd} 0 400n 0.2n 0.2n 195n 586n 18)
@@ -76,7 +96,8 @@ let gain_latch_input = 0
 let front_end = 0
 
 tran 0.2n 14.2u
-let isupply = -i(vavdd) - i(vibias)
+* AVDD plus the current into the IBIAS pin, which the bench's mirror supplies from its own rail
+let isupply = -i(vavdd) + i(vibias)
 
 * decision time, latches 1, 3, 5, 7, 9 and 11 (+1 mV, -1 mV at 0.3, 0.6, 0.9 V)
 let worst = 0
@@ -142,6 +163,31 @@ while k < 18
 end
 let kickback_mv = worst*1e3
 echo "kickback_mv = $&kickback_mv"
+
+* hold disturbance: the held node behind its buffer at latches 13 to 17 against latch 12
+let lsb = 0.6/64
+let tk = tstart + 12*tcycle
+let first = -10
+meas tran first find v(held) at=$&tk
+if first = -10
+  let wrongs = wrongs + 1
+end
+let worst = 0
+let k = 13
+while k < 18
+  let tk = tstart + k*tcycle
+  let later = -10
+  meas tran later find v(held) at=$&tk
+  if later = -10
+    let wrongs = wrongs + 1
+  end
+  if abs(later - first) > worst
+    let worst = abs(later - first)
+  end
+  let k = k + 1
+end
+let hold_disturbance_lsb = worst/lsb
+echo "hold_disturbance_lsb = $&hold_disturbance_lsb"
 
 * power-down current, AVDD and the IBIAS pin, 2 us after PD rose
 let ipd_mean = 1

@@ -22,10 +22,12 @@ xip PEN PDR DVDD 0 sg13g2_inv_1
 vlow LOW 0 0
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC bias
+xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC IBH IBD bias
 xdac AVDD 0 SUM PEN LOW LOW LOW LOW PEN NEN LOW LOW LOW LOW NEN VBN VBP VCN VCP PD dac_core
 xtia AVDD 0 SUM VMID VDAC IBT PD tia
-xcmp AVDD 0 VMID VDAC LAT OUTP OUTN IBC PD comparator
+* VDAC loaded as in the top, by the comparator's buffer, itself loaded by the comparator
+xbd AVDD 0 VDAC VDB IBD PD hold_buffer
+xcmp AVDD 0 VMID VDB LAT OUTP OUTN IBC PD comparator
 vlat LAT 0 0
 
 .options method=gear reltol=1e-4

@@ -28,13 +28,15 @@ vp3 PEN3 0 0
 vp4 PEN4 0 0
 vp5 PEN5 0 0
 
-xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC bias
+xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC IBH IBD bias
 xdac AVDD 0 SUM PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5 VBN VBP VCN VCP PD dac_core
 xtia AVDD 0 SUM VMID VDAC IBT PD tia
-xcmp AVDD 0 VMID VDAC LAT OUTP OUTN IBC PD comparator
-vlat LAT 0 0
+* VDAC's one load, the input of the comparator's buffer, draws no DC current: the static levels
+* need neither it nor the comparator
 
-.options method=gear reltol=1e-4
+* noopiter: no level converges by plain Newton from a cold start, so each goes straight to
+* gmin stepping (13% quicker at tt, the same levels to the last printed digit)
+.options method=gear reltol=1e-4 noopiter
 .control
 * level j: j < 32 is the source array at magnitude 31 - j, else the sink array at j - 32;
 * the half unit (bit 0) is on at every level

@@ -1,6 +1,5 @@
 whole channel held in power-down with the reference current left on
 .param iref=10u
-.param period=390.625n
 .csparam vddc={vdd}
 
 vdd AVDD 0 {vdd}
@@ -14,8 +13,10 @@ xps RS RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16
 xpo IPIN RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 vpin IPIN IREF 0
 
-* clock running, power-down held, both through kit inverters
-vclkb CLKS 0 pulse({vdd} 0 100n 2n 2n {period/2 - 2n} {period})
+* power-down held, the clock stopped low, both through kit inverters; the controller sits on
+* DVDD, held in reset by PD, so a running clock reaches AVDD only through the reset outputs, which
+* do not move: a stopped clock lets the 20 us transient take long steps
+vclkb CLKS 0 {vdd}
 rclk CLKS CLKB 5k
 cclk CLKB 0 100f
 xclk CLK CLKB DVDD 0 sg13g2_inv_1
@@ -34,7 +35,8 @@ xdut AVDD 0 DVDD 0 VIN VMID IREF CLK PD D0 D1 D2 D3 D4 D5 DV delsar
 .options method=gear reltol=1e-4
 .control
 save i(vdd) i(vpin)
-tran 5n 20u
+* steps of up to 50 ns: nothing switches, and the leakage settles over microseconds
+tran 50n 20u
 * leakage settles slowly through the floating bias lines: average the last 5 us
 * a failed measure keeps its old value: start both where no real current can be
 let iavdd = 1

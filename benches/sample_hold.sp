@@ -14,17 +14,23 @@ sample and hold: tracking, pedestal, droop and input feedthrough over six frames
 vdd AVDD 0 {vdd}
 vdvdd DVDD 0 {vdd}
 
-* track and power-down through kit inverters, as the controller drives them
+* track and power-down through kit inverters, as the controller drives them; each inverter is
+* driven through 5 kOhm and 100 fF, a real source impedance (an inverter driven straight from an
+* ideal source stalled the solver at ss with bcs passives)
 * tracking from R9 to R14 of frames 1 to 6; TRK stays low through power-down
-vtrkb TRKB 0 pwl(0 {vdd}
+vtrkb TRKS 0 pwl(0 {vdd}
 + {1*tf+r9} {vdd} {1*tf+r9+2n} 0 {1*tf+r14} 0 {1*tf+r14+2n} {vdd}
 + {2*tf+r9} {vdd} {2*tf+r9+2n} 0 {2*tf+r14} 0 {2*tf+r14+2n} {vdd}
 + {3*tf+r9} {vdd} {3*tf+r9+2n} 0 {3*tf+r14} 0 {3*tf+r14+2n} {vdd}
 + {4*tf+r9} {vdd} {4*tf+r9+2n} 0 {4*tf+r14} 0 {4*tf+r14+2n} {vdd}
 + {5*tf+r9} {vdd} {5*tf+r9+2n} 0 {5*tf+r14} 0 {5*tf+r14+2n} {vdd}
 + {6*tf+r9} {vdd} {6*tf+r9+2n} 0 {6*tf+r14} 0 {6*tf+r14+2n} {vdd})
+rtrk TRKS TRKB 5k
+ctrk TRKB 0 100f
 xtrk TRK TRKB DVDD 0 sg13g2_inv_1
-vpdb PDB 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd})
+vpdb PDS 0 pwl(0 0 {t_release} 0 {t_release+2n} {vdd})
+rpd PDS PDB 5k
+cpd PDB 0 100f
 xpd PD PDB DVDD 0 sg13g2_inv_1
 cw_trk TRK 0 20f
 cw_pd PD 0 20f

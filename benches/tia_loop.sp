@@ -25,9 +25,11 @@ vp3 PEN3 0 0
 vp4 PEN4 0 0
 vp5 PEN5 0 0
 
-xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC bias
+xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC IBH IBD bias
 xdac AVDD 0 SUM PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5 VBN VBP VCN VCP PD dac_core
-xcmp AVDD 0 VH VA LAT OUTP OUTN IBC PD comparator
+* VDAC's load in the top: the comparator's buffer, itself loaded by the comparator
+xbd AVDD 0 VA VDB IBD PD hold_buffer
+xcmp AVDD 0 VH VDB LAT OUTP OUTN IBC PD comparator
 vh VH 0 {vmid}
 vlat LAT 0 0
 
@@ -37,7 +39,7 @@ vx VB A dc 0 ac 0
 ii 0 A dc 0 ac 0
 xfb SUM VB 0 tia_feedback
 cw_vdac VB 0 50f
-* the comparator input sits on the amplifier side
+* the buffer input sits on the amplifier side
 vsense A VA 0
 
 .options method=gear reltol=1e-4

@@ -1,4 +1,4 @@
-.subckt bias AVDD AVSS IREF PD VBN VBP VCN VCP IBT IBC
+.subckt bias AVDD AVSS IREF PD VBN VBP VCN VCP IBT IBC IBH IBD
 
 * power-down
 XMPI PDB PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -29,6 +29,10 @@ XMP VBP NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.
 * tia and comparator, 2.5 uA each
 XPBT IBT BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u $ five fingers against the turnaround's four: 2.5 uA
 XPBC IBC BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
+
+* the comparator's two input buffers (on VH and on VDAC), 2.5 uA each, alike
+XPBH IBH BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
+XPBD IBD BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
 
 * cascode gates: a sub-unit-sized diode at four times the sub-unit current sits about one
 * saturation voltage plus a cascode vgs from its rail, and tracks the mirrors over corners

@@ -224,12 +224,4 @@ xpu5_30 SUM GP5 VBP AVDD dac_unit_p
 xpu5_31 SUM GP5 VBP AVDD dac_unit_p
 xpu_spare SUM AVDD VBP AVDD dac_unit_p
 
-* estimated wire loads
-cw_sum SUM AVSS 150f
-cw_vbn VBN AVSS 60f
-cw_vbp VBP AVSS 60f
-cw_gn5 GN5 AVSS 40f
-cw_gp5 GP5 AVSS 40f
-cw_gn4 GN4 AVSS 25f
-cw_gp4 GP4 AVSS 25f
 .ends dac_core

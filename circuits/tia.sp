@@ -25,7 +25,7 @@ XM6 OUT IBIAS AVSS AVSS sg13_lv_nmos w=16u l=4u ng=16 as=2.9p ad=2.9p ps=24u pd=
 
 * miller compensation with nulling resistor
 XRZ O1 CZ AVSS rppd w=1u l=30u b=0 $ about 8 kohm: moves the right-half-plane zero past the crossover
-XCC CZ OUT cap_cmim w=25u l=25u $ about 0.94 pF: crossover near 10 MHz with 74.5 to 79.9 degrees
+XCC CZ OUT cap_cmim w=25u l=25u $ about 0.94 pF: crossover 7.5 to 8.3 MHz with 86.5 to 89.8 degrees (extracted DAC core)
 
 cw_o1 O1 AVSS 10f
 .ends tia_amp

@@ -134,3 +134,95 @@ Second reading
        cycles.
      - ``logic_bench``: the controller's bench steps its eight-channel multiplexer by this rule
        and checks that each code belongs to its channel.
+
+Review of the first whole-channel landing
+-----------------------------------------
+
+Found by a sign-off run of the first landing (31 minutes, six of sixteen rows met) and by single
+whole-channel decks at tt with the conversion bench's trims.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The held input moved with the DAC's steps: the comparator's input pairs took their gate
+       charge from the hold capacitor as they went from fully unbalanced at the sign decision to
+       balanced. Level 2 at tt: VH fell 0.43 LSB at the first DAC step, and levels 1 and 2 came out
+       one code low. A trim from the static transfer cannot remove it, since it depends on the
+       input and the DAC's path.
+     - serious
+     - Unity-gain buffers (``circuits/hold_buffer.sp``) between VH and the comparator's INP and,
+       alike, between VDAC and INN, as the comparator input of "A Three-Dimensional Neural
+       Recording Microsystem With Implantable Data Compression Circuitry" (Section IV-B) has one.
+       The hold capacitor now sees only the buffer's input pair, which stays balanced.
+     - ``channel`` and ``conversion`` print ``hold_disturbance_lsb``, the largest change of VH from
+       the sign latch to any later latch (at most 0.0026 LSB over six levels at every corner, against 0.55 LSB at level 2, tt, before the buffers). The ``hold_buffer`` bench and the
+       comparator bench hold a 0.5 pF capacitor through the buffer while INN steps by the DAC's
+       steps.
+   * - F2
+     - Whole-channel transients stopped with 'timestep too small' at clock edges; every fast-corner
+       conversion stopped, and no simulator option removed it.
+     - serious
+     - The benches drive the CLK and PD inverters through 5 kOhm and 100 fF, a real source
+       impedance, and keep ``method=gear reltol=1e-4``.
+     - Every whole-channel run of a sign-off run must end without a simulator stop. Two more
+       stops came with the buffers and were mended in the benches, not by options alone: the
+       power-down operating point that starts each run failed at slow (every gmin and source
+       stepping) until each node got 1 Tohm to ground (``rshunt``), and a fast conversion stopped
+       at the IREF pin, a drain-only node, until the pin got its wire's 200 fF. The
+       sample-and-hold bench's inverters, driven straight from ideal sources, stopped its
+       operating point at ss MOS with bcs passives (a crossing) and are now driven through
+       5 kOhm and 100 fF as well.
+   * - F3
+     - ``channel.sp`` and ``powerdown.sp`` did not include the kit's standard-cell SPICE, so every
+       run stopped on an unknown ``sg13g2_and2_1``.
+     - serious
+     - Fixed: signoff drops a deck's own include of kit cells, so ``flow/synth_spice.py`` writes
+       the include into the controller's netlist itself.
+     - Fixed with the whole-channel landing: its clean-clone CI run (commit 53d34e9) ran all six
+       channel levels, 18 conversions and the power-down run to their ends.
+   * - F4
+     - The channel bench computed no code: ``>`` in a ``.control`` ``let`` line redirects output,
+       so the code stayed 0; and its failed-measure test, ``dbit < 0``, stopped a run whose D0 was
+       a valid low of -1.9 uV.
+     - serious
+     - Fixed: the comparison is written ``gt``, and each measure starts from an impossible value
+       that is tested exactly.
+     - Fixed with the whole-channel landing: ``function_typical`` in its clean-clone CI run printed
+       codes 0, 15, 30, 34, 49 and 62 for the six levels.
+   * - F5
+     - Settling was read at one instant, so a trace that rang through its final value 300 ns after
+       the turn-on passed.
+     - serious
+     - The extractor takes the largest |error| from 300 ns after the turn-on to the next latch,
+       1.5 clock periods after it (b4 and the half unit turn on at F15 and are latched at R1).
+     - ``settling``; ``model/tests/test_extract.py``: a trace ringing through its final value at
+       300 ns with 2 LSB must fail, one ringing with 0.2 LSB must pass, and the window must end at
+       the latch.
+   * - F6
+     - CI took 53 minutes; each conversion ran four 64-level static runs for its trim, the
+       power-down bench ran 20 us of clocked controller, and every whole-channel run simulated
+       1 us of power-down before its release.
+     - serious
+     - The trim visits four static levels; the power-down bench holds its clock still (the same
+       68.4 nA at fast in 42 s instead of 16 minutes); each whole-channel run is released at the
+       first clock edge; the whole-channel decks use KLU (14% quicker); the static bench skips the
+       plain Newton attempt that never converges (13% quicker) and drops the comparator, a DC load
+       of nothing. Still open: a whole run takes about 55 minutes on 8 cores (``ci_time`` in
+       ``signoff/pending``).
+     - ``.ci/run`` prints its wall time and the benches' CPU minutes; ``doc/runtime.md`` records
+       the split.
+   * - F7
+     - The one planted fault, a late latch window in the RTL, is a logic slip; no circuit or layout
+       fault was planted.
+     - minor
+     - Three ``[[fault]]`` entries: the late b4 latch window (``logic_bench``), the Miller
+       capacitor drawn at the feedback capacitor's size (``tia_phase_margin``) and one b4
+       sub-unit of each array drawn on the b3 gate line (``dnl``).
+     - The faults of ``signoff run``; each must turn its met row into a miss.

@@ -112,7 +112,7 @@ def main(arguments=None):
     print(f"iref_trim_ua = {iref * 1e6:.4f}")
     print(f"vmid_trim_v = {vmid_trim:.5f}")
     print(f"trimmed_level_error_lsb = {residual:.4f}")
-    found = figures(text, ["max_error_lsb", "first_valid_us"])
+    found = figures(text, ["max_error_lsb", "first_valid_us", "hold_disturbance_lsb"])
     if "max_error_lsb" not in found:
         print("conversion: the channel run printed no code", file=sys.stderr)
         return 1

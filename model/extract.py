@@ -11,6 +11,8 @@ import numpy as np
 LEVEL_COUNT = 64
 DNL_LIMIT_MISMATCH = 0.8
 SETTLING_AFTER = 300e-9
+# b4 and the half unit turn on at a falling edge and are latched 1.5 clock periods later
+SETTLING_UNTIL = 1.5 * 390.625e-9
 
 
 class ExtractionError(ValueError):
@@ -166,27 +168,38 @@ def looks_numeric(field):
     return True
 
 
-def settling_error(time, value, t_on, final, lsb, after=SETTLING_AFTER):
-    """|v(t_on + after) - final| in LSB, interpolated linearly between samples."""
-    for name, number in (("t_on", t_on), ("final", final), ("lsb", lsb), ("after", after)):
+def settling_error(time, value, t_on, final, lsb, after=SETTLING_AFTER, until=SETTLING_UNTIL):
+    """Largest |v - final| in LSB from t_on + after to t_on + until (the next latch).
+
+    The window's ends are interpolated linearly between samples, and every sample inside it
+    counts, so a trace that rings through its final value at t_on + after is still seen.
+    """
+    for name, number in (("t_on", t_on), ("final", final), ("lsb", lsb), ("after", after),
+                         ("until", until)):
         if not math.isfinite(number):
             raise ExtractionError(f"{name} is not finite")
     if lsb <= 0.0:
         raise ExtractionError("lsb must be positive")
     if after < 0.0:
         raise ExtractionError("the time after turn-on must not be negative")
+    if until < after:
+        raise ExtractionError(f"the window ends ({until:.4g} s) before it starts ({after:.4g} s)")
 
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    check = t_on + after
+    start = t_on + after
+    stop = t_on + until
     if time.size == 0:
         raise ExtractionError("empty trace")
     if t_on < time[0]:
         raise ExtractionError(f"trace starts at {time[0]:.4g} s, after the turn-on at {t_on:.4g} s")
-    if check > time[-1]:
+    if stop > time[-1]:
         raise ExtractionError(f"trace ends at {time[-1]:.4g} s, before turn-on plus "
-                              f"{after:.4g} s ({check:.4g} s)")
-    return float(abs(np.interp(check, time, value) - final) / lsb)
+                              f"{until:.4g} s ({stop:.4g} s)")
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([np.interp(start, time, value)], value[inside],
+                             [np.interp(stop, time, value)]))
+    return float(np.max(np.abs(window - final)) / lsb)
 
 
 def print_figures(figures):
@@ -212,6 +225,8 @@ def main(arguments=None):
     settling_command.add_argument("--lsb", type=float, required=True, help="LSB (V)")
     settling_command.add_argument("--after", type=float, default=SETTLING_AFTER,
                                   help="time after turn-on (s)")
+    settling_command.add_argument("--until", type=float, default=SETTLING_UNTIL,
+                                  help="end of the window after turn-on, the next latch (s)")
     settling_command.add_argument("--vector", type=int, default=0,
                                   help="which wrdata vector to read, from 0")
     options = parser.parse_args(arguments)
@@ -225,7 +240,8 @@ def main(arguments=None):
         else:
             time, value = read_trace(options.file, options.vector)
             figures = {"error_lsb": settling_error(time, value, options.t_on, options.final,
-                                                   options.lsb, options.after)}
+                                                   options.lsb, options.after,
+                                                   options.until)}
     except ExtractionError as error:
         print(f"extract: error: {error}", file=sys.stderr)
         return 1

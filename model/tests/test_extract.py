@@ -292,9 +292,59 @@ def test_wrdata_columns_and_vector_choice(tmp_path):
 def test_interpolates_between_samples():
     time = np.array([0.0, 200e-9, 500e-9])
     value = np.array([0.0, 1.0, 4.0])
-    assert extract.settling_error(time, value, 0.0, 4.0, 1.0) == pytest.approx(2.0, abs=1e-12)
-    assert extract.settling_error(time, value, 0.0, 4.0, 0.5) == pytest.approx(4.0, abs=1e-12)
-    assert extract.settling_error(time, value, 0.0, 4.0, 1.0, after=100e-9) == pytest.approx(3.5)
+    window = {"until": 300e-9}
+    assert extract.settling_error(time, value, 0.0, 4.0, 1.0, **window) == pytest.approx(2.0,
+                                                                                        abs=1e-12)
+    assert extract.settling_error(time, value, 0.0, 4.0, 0.5, **window) == pytest.approx(4.0,
+                                                                                        abs=1e-12)
+    assert extract.settling_error(time, value, 0.0, 4.0, 1.0, after=100e-9,
+                                  until=400e-9) == pytest.approx(3.5)
+
+
+def ringing_trace(path, amplitude_lsb, t_on=100e-9, period=200e-9, tau=2e-6):
+    """Rings about its final value and passes through it exactly 300 ns after turn-on."""
+    time = np.linspace(0.0, 1.2e-6, 24001)
+    elapsed = np.clip(time - t_on, 0.0, None)
+    final = VMID + 16.5 * LSB
+    phase = 2.0 * np.pi * (elapsed - 300e-9) / period
+    value = np.where(time < t_on, VMID,
+                     final + amplitude_lsb * LSB * np.exp(-elapsed / tau) * np.sin(phase))
+    path.write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time, value)))
+    return path, final
+
+
+def test_ringing_through_the_final_value_fails_the_row(tmp_path):
+    path, final = ringing_trace(tmp_path / "t", 2.0)
+    at_300ns = abs(np.interp(400e-9, *np.loadtxt(path, unpack=True)) - final) / LSB
+    assert at_300ns < 1e-3
+    completed = settle(path, final)
+    assert completed.returncode == 0, completed.stderr
+    error = figures(completed.stdout)["error_lsb"]
+    # the first peak after the window opens, 50 ns in: 2 LSB decayed over 350 ns
+    assert error == pytest.approx(2.0 * np.exp(-350e-9 / 2e-6), rel=2e-3)
+    assert error > 0.5
+
+
+def test_ringing_that_has_died_down_passes(tmp_path):
+    path, final = ringing_trace(tmp_path / "t", 0.2)
+    error = figures(settle(path, final).stdout)["error_lsb"]
+    assert error == pytest.approx(0.2 * np.exp(-350e-9 / 2e-6), rel=2e-3)
+    assert error < 0.5
+
+
+def test_window_ends_at_the_next_latch():
+    time = np.array([0.0, 300e-9, 585e-9, 590e-9, 1e-6])
+    value = np.array([0.0, 1.0, 1.0, 5.0, 5.0])
+    # the step at 587.5 ns, past the latch 586 ns after turn-on, counts only in part
+    error = extract.settling_error(time, value, 0.0, 1.0, 1.0)
+    assert error == pytest.approx(4.0 * (1.5 * 390.625e-9 - 585e-9) / 5e-9, rel=1e-9)
+    assert extract.settling_error(time, value, 0.0, 1.0, 1.0, until=585e-9) == 0.0
+
+
+def test_window_must_not_end_before_it_starts():
+    with pytest.raises(ExtractionError, match="before it starts"):
+        extract.settling_error([0.0, 1e-6], [0.0, 1.0], 0.0, 1.0, LSB, after=300e-9,
+                               until=200e-9)
 
 
 def test_short_trace_fails(tmp_path):

@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Picture of the drawn dac_core: the GDS rendered by KLayout with the kit's layer colours.
+
+    $PYTHON_EXE layout/dac_core_png.py build/layout/dac_core.gds doc/dac_core.png
+"""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: dac_core_png.py LAYOUT.gds OUT.png")
+    gds, png = sys.argv[1:]
+    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1400, 1000)
+    print(f"wrote {png}")
+
+
+if __name__ == "__main__":
+    main()

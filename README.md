@@ -6,23 +6,25 @@ for an implantable neural-recording chip. It converts one time-multiplexed input
 recording bursts. Its DAC is a power-gated bipolar current DAC: PMOS source and NMOS sink arrays of
 half-LSB sub-units, switched off rather than steered, feed a transimpedance amplifier. The first
 decision against mid-rail picks the sign, and the chosen array then searches five binary bits.
+Two alike unity-gain buffers stand at the comparator's inputs, one on the held input and one on the
+DAC's output, so that the hold capacitor never supplies the comparator's gate charge.
 
 ```
-            10 kOhm                 +---------------+
-  VIN ------/\/\/---------------->  | sample-and-   |  VH   +------------+
-                                    | hold (boot-   |------>| comparator |--- CMP ---+
-                                    | strapped NMOS)|   +-->| preamp x4, |           |
-                                    +-------^-------+   |   | latch, SR  |           |
-                                            | TRK       |   +-----^------+           v
-  VMID -------------------+                 |           |         | LAT     +-----------------+
-                          v                 |           | VDAC    +---------|  SAR controller |--> D[5:0]
-                 +----------------+         |           |                   |  (sg13g2 cells) |--> DV
-                 |  TIA, rppd R   |---------+-----------+                   +-----------------+
-                 +-------^--------+         |                                  |   |   ^   ^
-                        SUM                 +----------------------------------+   |   |   |
-                 +-------+--------+                     PEN[5:0] NEN[5:0]          |   |  CLK
-                 | DAC core: P    |<-----------------------------------------------+   |
-                 | and N arrays   |                                                     PD
+            10 kOhm                 +---------------+       +----+
+  VIN ------/\/\/---------------->  | sample-and-   |  VH   | x1 | VHB  +------------+
+                                    | hold (boot-   |------>|buf |----->| comparator |-- CMP --+
+                                    | strapped NMOS)|       +----+  +-->| preamp x4, |         |
+                                    +-------^-------+       +----+  |   | latch, SR  |         |
+                                            | TRK     +---->| x1 |--+   +-----^------+         v
+  VMID -------------------+                 |         |     |buf | VDB       | LAT   +-----------------+
+                          v                 |         |     +----+           +-------|  SAR controller |--> D[5:0]
+                 +----------------+         |         | VDAC                         |  (sg13g2 cells) |--> DV
+                 |  TIA, rppd R   |---------+---------+                              +-----------------+
+                 +-------^--------+         |                                           |   |   ^   ^
+                        SUM                 +-------------------------------------------+   |   |   |
+                 +-------+--------+                     PEN[5:0] NEN[5:0]                    |   |  CLK
+                 | DAC core: P    |<---------------------------------------------------------+   |
+                 | and N arrays   |  (drawn and extracted)                                        PD
                  +-------^--------+
                          | mirror and cascode bias
   IREF --------> +----------------+
@@ -32,27 +34,48 @@ decision against mid-rail picks the sign, and the chosen array then searches fiv
 
 ## Results
 
-Figures from one `signoff run signoff/delsar.toml` of the schematic (every analog block as
-transistors, the controller as its synthesised netlist of kit cells), at the corners that each row
-names: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C) and fast (ff, 1.32 V, 70 C). No block is drawn yet,
-so no figure here comes from an extracted layout, and none from the model. In that run the whole
-channel converted levels 1 to 6 at tt to codes 0, 15, 30, 34, 49 and 62 (ideal 1, 16, 30, 34, 49 and
-62), twice each, with the input stepped to the far end of the range between the two samples.
+Figures from `signoff run signoff/delsar.toml` at the corners that each row names: tt (1.2 V,
+27 C), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives). Every
+analog block is transistors and the controller its synthesised netlist of kit cells. The DAC core
+is the drawn layout, extracted by Magic (capacitance only); every other block is its schematic.
+"extracted" below means a bench with the extracted DAC core in it. No figure comes from the model,
+which is not built yet. The figures come from one such run of the working tree on 2026-12-23
+(60 minutes on 8 cores), except the slow and fast conversions, whose decks were mended after it
+(each run's power-down operating point and the IREF pin, `doc/design_review.rst` F2) and which were
+run again with `signoff sim signoff/delsar.toml conversion --corner slow,fast --at
+level=1,2,3,4,5,6`.
 
 | row | limit | tt | slow | fast | view |
 |---|---|---|---|---|---|
-| dnl (static, 64 levels) | at most 0.6 LSB | 0.017 | 0.013 | 0.028 | schematic (the row asks for the extracted DAC core, not drawn yet) |
-| dnl_mismatch (40 seeds, share with DNL at most 0.8 LSB) | at least 0.95 | 1 (median 0.17, worst 0.38 LSB) | | | schematic |
-| conversion, trimmed, six levels | at most 1 LSB | 1 | 0 | 1 | schematic |
-| settling of b4 and the half unit at 300 ns | at most 0.5 LSB | 0.004 | 0.004 | 0.027 | schematic (the row asks for the extracted DAC core) |
-| wakeup, first DV after release | at most 10 us | 7.91 | 7.91 | 7.91 | schematic |
-| active_power, six levels | at most 300 uW | 106 to 130 | | | schematic |
-| pd_current, AVDD plus IREF pin | at most 200 nA | | | 68.4 | schematic |
-| function_typical, untrimmed, six levels | at most 1 LSB | 1 | | | schematic |
-| tia_phase_margin | at least 60 deg | 77.2 | 79.9 | 74.5 | schematic |
-| logic_bench, logic_reset | 0 | 0, 0 | | | Icarus, RTL |
-| inl (stretch) | at most 0.5 LSB | 0.11 | 0.05 | 0.39 | schematic |
+| dnl (static, 64 levels) | at most 0.6 LSB | 0.016 | 0.013 | 0.028 | extracted |
+| dnl_mismatch (40 seeds, share with DNL at most 0.8 LSB) | at least 0.95 | 1 (median 0.17, worst 0.46 LSB) | | | extracted |
+| conversion, trimmed, six levels | at most 1 LSB | 0 | 0 | 0 | extracted |
+| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.027 | 0.031 | 0.102 | extracted |
+| wakeup, first DV after release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted |
+| active_power, six levels | at most 300 uW | 125 to 148 | | | extracted |
+| pd_current, AVDD plus IREF pin | at most 200 nA | | | 70.2 | extracted |
+| function_typical, untrimmed, six levels | at most 1 LSB | 0 | | | extracted |
+| tia_phase_margin | at least 60 deg | 88.3 | 89.8 | 86.5 | extracted |
+| logic_bench, logic_reset | 0 | 0, 0 | | | Icarus, RTL and netlist |
+| inl (stretch) | at most 0.5 LSB | 0.11 | 0.05 | 0.37 | extracted |
 | model_agreement, model_codes, sndr, flow rows | | not built | | | |
+
+Printed figures without a row:
+
+| figure | tt | slow | fast | view |
+|---|---|---|---|---|
+| hold_disturbance_lsb, largest change of VH from the sign latch to a later latch, six levels | 0.00002 to 0.0010 | 0.0007 to 0.0026 | 0.0004 to 0.0055 | extracted (channel at tt, conversion at every corner) |
+| codes of the six levels (ideal 1, 16, 30, 34, 49, 62) | 1, 16, 30, 34, 49, 62, both frames, untrimmed; the same trimmed | the same, trimmed | the same, trimmed | extracted |
+| IREF and VMID trims | 9.996 uA, 0.5997 V | 9.469 uA, 0.6003 V | 10.68 uA, 0.5974 V | extracted |
+| comparator offset over 38 mismatch seeds, sigma at 0.3, 0.6, 0.9 V | 4.2, 4.4, 7.7 mV | | | schematic, `make comparator-offset` |
+
+The hold disturbance was 0.55 LSB at level 2, tt, before the input buffers (the same channel
+bench). The comparator's offset over mismatch moves every transition, and the trim does not remove
+it (`doc/comparator_offset.md`); it stands open in `signoff/pending` with the input buffers'
+noise. The crossings of the specification's ranges are in `doc/crossings.md`, the drawn DAC core in
+`doc/layout.md`.
+
+![DAC core](doc/dac_core.png)
 
 Rows not yet met or not yet built stand in `signoff/pending`, which CI prints.
 
@@ -85,20 +108,25 @@ codes of a burst both belong to the first channel.
 
 **Trim.** At each corner IREF is set so that the 64 static DAC levels step by one LSB, and VMID so
 that they sit on their ideal places (0.3 V + (c + 0.5) LSB). The conversion bench trims from the
-static transfer at codes 0, 31, 32 and 63. In the sign-off run above it set IREF to 9.99, 9.47 and
-10.68 uA and VMID to 0.5997, 0.6003 and 0.5973 V at tt, slow and fast (schematic).
+static transfer at codes 0, 31, 32 and 63. The trims of the runs above are in the second table.
 
 ## Commands
 
     make main      # builds the controller and converts input level 3 twice at tt; prints the codes
     make test      # installs the Python packages and passes the tests
 
-`make main LEVEL=n` converts level n (1 to 6). The project needs ngspice, Yosys (with `read_slang`),
-Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
+`make main LEVEL=n` converts level n (1 to 6). Outside CI, `make crossings` runs each block's
+shortest bench at the crossings of the specification's ranges (`doc/crossings.md`), `make
+comparator-offset` the comparator's offset over 40 mismatch seeds (`doc/comparator_offset.md`),
+`make layout` draws the DAC core into `build/layout/dac_core.gds` and `make layout-png` writes
+`doc/dac_core.png` from it. The project needs ngspice, Yosys (with `read_slang`),
+Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+NumPy, pytest and gdstk, and
 `signoff`, the sign-off tool on PATH. Only a run of `signoff` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. `.ci/run`
-installs the packages, runs the tests, builds the controller and runs `signoff run` on every
-configuration in `signoff/`.
+installs the packages, runs the tests, builds the controller and the DAC core's GDS and runs
+`signoff run` on every configuration in `signoff/` (`delsar`, and `dac_core` for the drawn core's
+DRC, LVS and extraction).
 
 ## Layout of the project
 
@@ -108,7 +136,9 @@ configuration in `signoff/`.
 | `rtl/` | the SAR controller in SystemVerilog |
 | `benches/` | ngspice decks, and the controller's Icarus benches in `benches/logic/` |
 | `model/` | gm/ID sweeps, the DNL, INL and settling extractors, the trim and the converter model, with tests |
-| `flow/` | synthesis of the controller onto sg13g2_stdcell and its SPICE netlist |
+| `layout/` | the DAC core's layout script (gdstk), its picture and its own static bench |
+| `crossings/` | the configuration of the crossing corners, outside CI |
+| `flow/` | synthesis of the controller onto sg13g2_stdcell and its SPICE netlist, the crossings and offset runs, run minutes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | design review, design failures, run times, gm/ID tables |
+| `doc/` | design review, design failures, run times, crossings, comparator offset, layout, gm/ID tables |

@@ -61,9 +61,10 @@ levels beside mid-rail, so the static runs now visit those four.
 transition and came out one code below the ideal in both conversions (codes 0 and 15 for 1 and 16),
 within the 1 LSB of the row. The held input moves while the DAC steps: the comparator's input pairs
 draw their gate charge from the hold capacitor as they go from fully unbalanced at the sign decision
-to balanced, about 0.46 LSB for the first step of 16.5 LSB. The figure of the hold node's movement is
-not printed by the benches yet, and the fix (an input buffer between the hold capacitor and the
-comparator, so that no comparator charge reaches it) is still to be made.
+to balanced, about 0.46 LSB for the first step of 16.5 LSB (hold_disturbance_lsb 0.55 at level 2, tt). Fixed by
+a unity-gain buffer between the hold capacitor and the comparator's INP, and one alike between VDAC
+and INN (circuits/hold_buffer.sp): levels 1 and 2 at tt then converted to 1 and 16 in both frames,
+with hold_disturbance_lsb 0.0010 and 0.00065 (channel, tt, extracted DAC core).
 
 **Codes read with an invalid expression.** `>` in an ngspice `let` line is taken as output
 redirection, so the bench computed no code. The comparison is now written `gt`.
@@ -87,3 +88,55 @@ cgg plus the gate overlap capacitances cgsol and cgdol.
 
 **Test runs slowed by NumPy's threads.** OpenBLAS started a thread per core in every test process.
 The tests now pin it to one thread.
+
+## Hold buffer
+
+**Falling steps overshot by 0.2 V and settled late (loop and step runs by hand, tt).** The first cut
+had a class-A output, a pmos driven by the folded cascode and a 1 uA nmos sink. On a falling step the
+first stage drove the pmos off, so the sink alone slewed the load and the Miller capacitor, and the
+output undershot by 0.2 V when the pmos came back. The output now has class-AB control (a floating
+pmos and nmos pair between the two output gates, biased by replicas), so the nmos sink is driven too.
+
+**Loop gain flat near 10 dB from 25 to 100 MHz (loop run by hand, tt).** The compensation capacitor
+went to the source of the nmos cascode, which carries only 0.5 uA, so its impedance was too high for
+the capacitor to act as a Miller capacitor there. Two Miller capacitors, one on each output gate, each
+with a series rppd resistor, replaced it.
+
+**Offset of 0.4 to 1 mV after the class-AB control was added (operating points by hand, all three
+corners).** The two nmos cascodes had their drains at different voltages (the mirror's gate near
+0.8 V, the nmos output gate near 0.3 V), and their drain-induced barrier lowering moved the sinks'
+drains apart by 20 to 30 mV, which the long sinks turned into a current error. The class-AB pair is
+now repeated in the mirror's branch, so both branches sit at the same voltages, and the offset fell
+to under 0.1 mV in the middle of the range at tt.
+
+**The 300 mV step is 0.44 mV (tt), 2.95 mV (slow) and 1.04 mV (fast) from its final value 100 ns
+after it (hold_buffer).** The 150 mV step settles to 26, 46 and 72 uV. Open: a large step slews the two
+Miller capacitors with the 1 uA tails, and the loop crosses over at 25 to 30 MHz at tt with about 50
+degrees of margin at the fast corner.
+
+**Output noise of 680 uV rms (tt), 615 (slow) and 764 (fast) from 1 kHz to 1 GHz (hold_buffer,
+.noise estimate).** The folded cascode's thermal noise at these currents is spread over the loop's
+bandwidth of about 30 MHz. Open: the comparator's own bandwidth limits what reaches the latch, but the
+figure is not yet referred that way, and the buffer's noise is not yet lowered.
+
+## DAC core layout
+
+**Contacts overlapped where the tie ring's corners met the tie stripe (signoff/dac_core.toml, drc:
+Cnt.b, CntB rules, M1.c1).** The ring and the stripe each placed their own contacts at the joint. The
+contacts now stop short of the stripe's ends.
+
+**Via-stack pads under minimum area (drc: M2.d, M4.d).** The Metal2 and Metal4 landing pads of the
+stacked vias were drawn at the via enclosure only. They are now 0.4 um wide.
+
+**LVS could not start while circuits/dac_core.sp held its wire-load capacitors.** LVS refuses ideal
+elements; the drawn core now carries its own wiring, extracted, and the estimates are gone.
+
+## Run time
+
+**The power-down bench simulated 20 us of a clocked controller (16 minutes).** The clock reaches
+AVDD only through outputs that the controller holds in reset while PD is high, so the bench now
+holds the clock still; the same 68.4 nA at fast came out in 42 s.
+
+**A coarser time step stopped a whole-channel run.** Raising the bench's print step, and with it the
+largest time step, from 5 ns to 20 ns let a tt conversion stop with 'timestep too small' at 8.3 us,
+at node rs. The step stays 5 ns.

@@ -1,24 +1,50 @@
 # Run times
 
 The whole-channel benches set the cost of a sign-off run, and the controller's transistors set the
-cost of each whole-channel transient.
+cost of each whole-channel transient: 1,626 of the channel's some 2,200 transistors, about 7,400
+equations. A one-frame conversion at tt spent 83% of its time evaluating devices (ngspice's
+`rusage`: 10,532 iterations over 3,047 time points in the first 5 us, 21 ms an iteration), so the
+cost follows the number of transistors and of time points, and the solver matters little.
 
-| run | simulated | wall time | conditions |
+## Sign-off runs
+
+| run | wall | CPU (user) | conditions |
 |---|---|---|---|
-| `signoff sim signoff/delsar.toml channel --corner tt --at level=1,...,6 -j 6`, level 3 | 15.7 us: release, two frames of 16 cycles | 19.0 min | schematic, tt; six channel runs and one powerdown run shared the 8 cores |
-| the same run, one frame | 6.25 us | about 7.6 min | derived from the line above (73 s per simulated us) |
-| `signoff sim signoff/delsar.toml powerdown --corner fast` | 20 us, power-down held, clock running | 16 min | schematic, fast, alongside the six channel runs |
+| `signoff run signoff/delsar.toml -j 8`, working tree before commit | 60.4 min (spec 3,403 s, faults 219 s) | 294 min | extracted DAC core; two crossing runs shared the 8 cores; the six slow conversions stopped at their first operating point after their trims, so about 70 CPU-minutes of them are missing |
+| CI_LINE
 
-A whole `signoff run signoff/delsar.toml -j 8` of the schematic took 53 minutes for its spec
-check (3,161 s) and 14 s for its two planted faults. Its 18 trimmed conversion runs, six two-frame
-channel runs, 43 static DAC runs (three corners and 40 mismatch seeds) and the 20 us power-down run
-made up nearly all of it.
+Run minutes of each bench in the first run above (`python3 flow/run_minutes.py build/signoff/delsar`;
+each run is one ngspice thread, so its time is close to its CPU time):
 
-`.ci/run` on a clean clone took 53.5 minutes in all: tests and synthesis under a minute, and
-`signoff run` 3,187 s of wall time with 376 CPU-minutes (22,583 s user, 51 s system) on 8 cores.
-That is over the 30 minutes that CI aims at; the channel and conversion transients make up most of
-it.
+| bench | run minutes | longest run | runs |
+|---|---|---|---|
+| conversion | 180.1 | 15.4 | 18 (six slow ones stopped early) |
+| dac_static | 92.4 | 2.4 | 43 (three corners and 40 mismatch seeds) |
+| channel | about 100 | about 17 | 6 |
+| dac_settling | 7.0 | 2.5 | 3 |
+| tia_loop | 1.6 | 0.6 | 3 |
+| powerdown | 0.9 | 0.9 | 1 |
+| faults | 3.7 min wall | | 3 |
 
-One ngspice run uses one thread, so a sign-off run spreads its benches, levels and corners over the
-cores. `.ci/run` prints the wall time of each `signoff run` and of the whole job, with the user and
-system CPU time of its simulations.
+`.ci/run` prints the same table after each `signoff run`, with the wall, user and system time of
+the run and the wall time of the whole job.
+
+## What was tried to bring CI to 30 minutes
+
+CI aims at 30 minutes on 8 cores; a whole run takes about twice that. What was tried, each on one
+bench at one corner:
+
+| attempt | bench, corner | before | after | kept |
+|---|---|---|---|---|
+| clock held still while PD is high | powerdown, fast | 16 min, 68.4 nA | 42 s, 68.4 nA | yes |
+| release at clock edge 1 instead of 3 (nothing before the release needs simulating) | channel | 15.7 us simulated | 15.0 us | yes |
+| KLU in the whole-channel decks | channel, one frame, tt level 3 | 596 s | 515 s, same codes and times | yes |
+| static levels as one dc sweep instead of an operating point each | dac_static, tt | 112 s | 150 s: every point still needed gmin stepping | no |
+| `noopiter` (no plain Newton attempt, which never converged) | dac_static, tt | 112 s | 97 s, levels equal to the last digit | yes |
+| no comparator on VDAC in the static bench (no DC load) | dac_static, tt, dc sweep | 150 s | 104 s | yes |
+| 20 ns instead of 5 ns print step (largest time step) | channel, one frame, tt level 3 | 596 s | stopped with 'timestep too small' at 8.3 us | no |
+| `itl1=1000`, `gminsteps=3` | dac_static, tt | 97 s | no quicker (plain Newton still failed) | no |
+
+What is left is set by the rows: 18 trimmed conversions (six levels at three corners), six
+two-frame channel runs and 40 mismatch seeds of the static transfer. A quicker whole channel needs
+fewer transistors in the controller or fewer time points, and a larger time step is what stopped.
