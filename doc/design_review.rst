@@ -63,8 +63,8 @@ Findings on the plan
      - The second input range halves IREF, so every bias taken from it halves too.
      - serious
      - Every bias meets its budget for IREF from 4.5 to 11.2 uA.
-     - *open*: ``dac_settling`` and ``tia_loop`` at half IREF, part of the crossings run outside
-       CI.
+     - ``dac_settling`` and ``tia_loop`` at half IREF in ``make crossings``, outside CI
+       (``doc/crossings.md``: settling 0.05 LSB, phase margin 86 degrees at 5 uA, tt).
    * - m1
      - The power budget's parts did not add up to its total.
      - minor
@@ -79,7 +79,9 @@ Findings on the plan
      - At ss and 70 C gm falls by up to a fifth and the settling margin vanishes.
      - minor
      - The TIA's budget is set at ss 0 C and at ss 70 C.
-     - *open*: the crossings run (slow and hot).
+     - ``make crossings`` (``doc/crossings.md``): every row met at ss cold, ff hot at 1.08 V and the
+       passives crossed against the transistors, and the slow corner of the sign-off run (ss,
+       0 C). ss at 70 C itself was not run.
    * - m4
      - An untrimmed model at the slow corner loses codes 0 and 63.
      - minor
@@ -214,7 +216,7 @@ whole-channel decks at tt with the conversion bench's trims.
        68.4 nA at fast in 42 s instead of 16 minutes); each whole-channel run is released at the
        first clock edge; the whole-channel decks use KLU (14% quicker); the static bench skips the
        plain Newton attempt that never converges (13% quicker) and drops the comparator, a DC load
-       of nothing. Still open: a whole run takes about 55 minutes on 8 cores (``ci_time`` in
+       of nothing. Still open: a whole run took 55.8 minutes on 8 cores in the clean-clone CI run (``ci_time`` in
        ``signoff/pending``).
      - ``.ci/run`` prints its wall time and the benches' CPU minutes; ``doc/runtime.md`` records
        the split.

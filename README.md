@@ -39,16 +39,15 @@ Figures from `signoff run signoff/delsar.toml` at the corners that each row name
 analog block is transistors and the controller its synthesised netlist of kit cells. The DAC core
 is the drawn layout, extracted by Magic (capacitance only); every other block is its schematic.
 "extracted" below means a bench with the extracted DAC core in it. No figure comes from the model,
-which is not built yet. The figures come from one such run of the working tree on 2026-12-23
-(60 minutes on 8 cores), except the slow and fast conversions, whose decks were mended after it
-(each run's power-down operating point and the IREF pin, `doc/design_review.rst` F2) and which were
-run again with `signoff sim signoff/delsar.toml conversion --corner slow,fast --at
-level=1,2,3,4,5,6`.
+which is not built yet. The figures come from the `.ci/run` of commit 673583c on a clean clone
+with an empty HOME (exit 0, 57.8 minutes on 8 cores, SIGNOFF OPEN with every failing item in
+`signoff/pending`; `signoff run signoff/dac_core.toml` ended SIGNOFF PASS). No simulator stop
+occurred in any of its runs.
 
 | row | limit | tt | slow | fast | view |
 |---|---|---|---|---|---|
 | dnl (static, 64 levels) | at most 0.6 LSB | 0.016 | 0.013 | 0.028 | extracted |
-| dnl_mismatch (40 seeds, share with DNL at most 0.8 LSB) | at least 0.95 | 1 (median 0.17, worst 0.46 LSB) | | | extracted |
+| dnl_mismatch (40 seeds, share with DNL at most 0.8 LSB) | at least 0.95 | 1 (40 of 40; median 0.17, 95th percentile 0.41, worst 0.46 LSB) | | | extracted |
 | conversion, trimmed, six levels | at most 1 LSB | 0 | 0 | 0 | extracted |
 | settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.027 | 0.031 | 0.102 | extracted |
 | wakeup, first DV after release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted |
@@ -64,7 +63,7 @@ Printed figures without a row:
 
 | figure | tt | slow | fast | view |
 |---|---|---|---|---|
-| hold_disturbance_lsb, largest change of VH from the sign latch to a later latch, six levels | 0.00002 to 0.0010 | 0.0007 to 0.0026 | 0.0004 to 0.0055 | extracted (channel at tt, conversion at every corner) |
+| hold_disturbance_lsb, largest change of VH from the sign latch to a later latch, six levels | 0.00009 to 0.0032 | 0.0007 to 0.0026 | 0.0004 to 0.0055 | extracted (channel at tt, conversion at every corner) |
 | codes of the six levels (ideal 1, 16, 30, 34, 49, 62) | 1, 16, 30, 34, 49, 62, both frames, untrimmed; the same trimmed | the same, trimmed | the same, trimmed | extracted |
 | IREF and VMID trims | 9.996 uA, 0.5997 V | 9.469 uA, 0.6003 V | 10.68 uA, 0.5974 V | extracted |
 | comparator offset over 38 mismatch seeds, sigma at 0.3, 0.6, 0.9 V | 4.2, 4.4, 7.7 mV | | | schematic, `make comparator-offset` |

@@ -30,11 +30,11 @@ one, and every other block is its schematic.
 
 | crossing | bench | figure | value | limit | status | run |
 |---|---|---|---|---|---|---|
-| ss_cold | dac_static | dnl_lsb | 0.014245 LSB | at most 0.6 LSB (row dnl) | met on the schematic | build/crossings/ss_cold |
-| ss_cold | dac_static | inl_lsb | 0.06292 LSB | at most 0.5 LSB (row inl, stretch) | met on the schematic (stretch) | build/crossings/ss_cold |
-| ss_cold | dac_settling | error_lsb | 0.030252 LSB | at most 0.5 LSB (row settling) | met on the schematic | build/crossings/ss_cold |
-| ss_cold | tia_loop | phase_margin_deg | 88.24 deg | at least 60 deg (row tia_phase_margin) | met on the schematic | build/crossings/ss_cold |
-| ss_cold | tia_loop | crossover_mhz | 8.199 MHz | no row; no budget | no row | build/crossings/ss_cold |
+| ss_cold | dac_static | dnl_lsb | 0.014179 LSB | at most 0.6 LSB (row dnl) | met on the schematic | build/crossings/ss_cold |
+| ss_cold | dac_static | inl_lsb | 0.062297 LSB | at most 0.5 LSB (row inl, stretch) | met on the schematic (stretch) | build/crossings/ss_cold |
+| ss_cold | dac_settling | error_lsb | 0.030983 LSB | at most 0.5 LSB (row settling) | met on the schematic | build/crossings/ss_cold |
+| ss_cold | tia_loop | phase_margin_deg | 88.294 deg | at least 60 deg (row tia_phase_margin) | met on the schematic | build/crossings/ss_cold |
+| ss_cold | tia_loop | crossover_mhz | 8.201 MHz | no row; no budget | no row | build/crossings/ss_cold |
 | ss_cold | comparator | t_decide_ns | 8.941 ns | no row; budget at most 20 ns (decision within 20 ns for 1 mV) | within budget | build/crossings/ss_cold |
 | ss_cold | comparator | wrong_decisions | 0 count | no row; budget at most 0 count (every 1 mV decision right) | within budget | build/crossings/ss_cold |
 | ss_cold | comparator | offset_mv | 0.1453 mV | no row; budget at most 0.9375 mV (systematic offset under 0.1 LSB) | within budget | build/crossings/ss_cold |
@@ -42,9 +42,9 @@ one, and every other block is its schematic.
 | ss_cold | comparator | noise_uv | 362.8 uV rms | no row; budget at most 468.75 uV rms (noise under 0.05 LSB rms (.noise estimate)) | within budget | build/crossings/ss_cold |
 | ss_cold | comparator | kickback_mv | 0.0341 mV | no row; no budget | no row | build/crossings/ss_cold |
 | ss_cold | comparator | hold_disturbance_lsb | 0.0001813 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB while the DAC steps) | within budget | build/crossings/ss_cold |
-| ss_cold | comparator | iavdd_ua | 13.31 uA | no row; budget at most 25 uA (comparator's share of the AVDD budget) | within budget | build/crossings/ss_cold |
-| ss_cold | sample_hold | track_error_lsb | 0.0001493 LSB | no row; budget at most 0.1 LSB (tracks a 0.6 V step within 0.1 LSB in 5 cycles) | within budget | build/crossings/ss_cold |
-| ss_cold | sample_hold | pedestal_lsb | 0.1528 LSB | no row; budget at most 0.2 LSB (pedestal under 0.2 LSB) | within budget | build/crossings/ss_cold |
+| ss_cold | comparator | iavdd_ua | 18.32 uA | no row; budget at most 25 uA (comparator's share of the AVDD budget) | within budget | build/crossings/ss_cold |
+| ss_cold | sample_hold | track_error_lsb | 0.0001707 LSB | no row; budget at most 0.1 LSB (tracks a 0.6 V step within 0.1 LSB in 5 cycles) | within budget | build/crossings/ss_cold |
+| ss_cold | sample_hold | pedestal_lsb | 0.1478 LSB | no row; budget at most 0.2 LSB (pedestal under 0.2 LSB) | within budget | build/crossings/ss_cold |
 | ss_cold | sample_hold | droop_lsb | 0.00144 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB) | within budget | build/crossings/ss_cold |
 | ss_cold | sample_hold | feedthrough_lsb | 0.0001173 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB) | within budget | build/crossings/ss_cold |
 | ss_cold | hold_buffer | hold_disturbance_lsb | 0.0001493 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB while the DAC steps) | within budget | build/crossings/ss_cold |
@@ -67,10 +67,10 @@ one, and every other block is its schematic.
 | ff_hot_low | comparator | kickback_mv | 0.0664 mV | no row; no budget | no row | build/crossings/ff_hot_low |
 | ff_hot_low | comparator | hold_disturbance_lsb | 0.002368 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB while the DAC steps) | within budget | build/crossings/ff_hot_low |
 | ff_hot_low | comparator | iavdd_ua | 21.04 uA | no row; budget at most 25 uA (comparator's share of the AVDD budget) | within budget | build/crossings/ff_hot_low |
-| ff_hot_low | sample_hold | track_error_lsb | 0.0005653 LSB | no row; budget at most 0.1 LSB (tracks a 0.6 V step within 0.1 LSB in 5 cycles) | within budget | build/crossings/ff_hot_low |
-| ff_hot_low | sample_hold | pedestal_lsb | 0.1153 LSB | no row; budget at most 0.2 LSB (pedestal under 0.2 LSB) | within budget | build/crossings/ff_hot_low |
+| ff_hot_low | sample_hold | track_error_lsb | 0.000512 LSB | no row; budget at most 0.1 LSB (tracks a 0.6 V step within 0.1 LSB in 5 cycles) | within budget | build/crossings/ff_hot_low |
+| ff_hot_low | sample_hold | pedestal_lsb | 0.1165 LSB | no row; budget at most 0.2 LSB (pedestal under 0.2 LSB) | within budget | build/crossings/ff_hot_low |
 | ff_hot_low | sample_hold | droop_lsb | 0.002187 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB) | within budget | build/crossings/ff_hot_low |
-| ff_hot_low | sample_hold | feedthrough_lsb | 0.0001813 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB) | within budget | build/crossings/ff_hot_low |
+| ff_hot_low | sample_hold | feedthrough_lsb | 0.0001707 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB) | within budget | build/crossings/ff_hot_low |
 | ff_hot_low | hold_buffer | hold_disturbance_lsb | 0.002859 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB while the DAC steps) | within budget | build/crossings/ff_hot_low |
 | ff_hot_low | hold_buffer | measure_misses | 0 count | no row; budget at most 0 count (every measure found) | within budget | build/crossings/ff_hot_low |
 | ff_hot_low | hold_buffer | offset_max_mv | 2.002 mV | no row; no budget | no row | build/crossings/ff_hot_low |
@@ -91,10 +91,10 @@ one, and every other block is its schematic.
 | ss_bcs | comparator | kickback_mv | 0.0471 mV | no row; no budget | no row | build/crossings/ss_bcs |
 | ss_bcs | comparator | hold_disturbance_lsb | 0.000256 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB while the DAC steps) | within budget | build/crossings/ss_bcs |
 | ss_bcs | comparator | iavdd_ua | 19.11 uA | no row; budget at most 25 uA (comparator's share of the AVDD budget) | within budget | build/crossings/ss_bcs |
-| ss_bcs | sample_hold | track_error_lsb | no figure | no row; tracks a 0.6 V step within 0.1 LSB in 5 cycles | not run |  |
-| ss_bcs | sample_hold | pedestal_lsb | no figure | no row; pedestal under 0.2 LSB | not run |  |
-| ss_bcs | sample_hold | droop_lsb | no figure | no row; held input moves under 0.1 LSB | not run |  |
-| ss_bcs | sample_hold | feedthrough_lsb | no figure | no row; held input moves under 0.1 LSB | not run |  |
+| ss_bcs | sample_hold | track_error_lsb | 0.00048 LSB | no row; budget at most 0.1 LSB (tracks a 0.6 V step within 0.1 LSB in 5 cycles) | within budget | build/crossings/ss_bcs |
+| ss_bcs | sample_hold | pedestal_lsb | 0.1701 LSB | no row; budget at most 0.2 LSB (pedestal under 0.2 LSB) | within budget | build/crossings/ss_bcs |
+| ss_bcs | sample_hold | droop_lsb | 0.0016 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB) | within budget | build/crossings/ss_bcs |
+| ss_bcs | sample_hold | feedthrough_lsb | 0.0001173 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB) | within budget | build/crossings/ss_bcs |
 | ss_bcs | hold_buffer | hold_disturbance_lsb | 0.0002027 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB while the DAC steps) | within budget | build/crossings/ss_bcs |
 | ss_bcs | hold_buffer | measure_misses | 0 count | no row; budget at most 0 count (every measure found) | within budget | build/crossings/ss_bcs |
 | ss_bcs | hold_buffer | offset_max_mv | 1.153 mV | no row; no budget | no row | build/crossings/ss_bcs |
@@ -102,7 +102,6 @@ one, and every other block is its schematic.
 | ss_bcs | hold_buffer | settle_300mv_uv | 528.5 uV | no row; no budget | no row | build/crossings/ss_bcs |
 | ss_bcs | hold_buffer | noise_uv | 733.9 uV rms | no row; no budget | no row | build/crossings/ss_bcs |
 | ss_bcs | hold_buffer | iavdd_ua | 7.11 uA | no row; no budget | no row | build/crossings/ss_bcs |
-| ss_bcs | all | signoff sim | exit status 1 |  | failed | build/crossings/ss_bcs |
 | ff_wcs | dac_static | dnl_lsb | 0.018312 LSB | at most 0.6 LSB (row dnl) | met on the schematic | build/crossings/ff_wcs |
 | ff_wcs | dac_static | inl_lsb | 0.16754 LSB | at most 0.5 LSB (row inl, stretch) | met on the schematic (stretch) | build/crossings/ff_wcs |
 | ff_wcs | dac_settling | error_lsb | 0.029275 LSB | at most 0.5 LSB (row settling) | met on the schematic | build/crossings/ff_wcs |
@@ -116,8 +115,8 @@ one, and every other block is its schematic.
 | ff_wcs | comparator | kickback_mv | 0.0727 mV | no row; no budget | no row | build/crossings/ff_wcs |
 | ff_wcs | comparator | hold_disturbance_lsb | 0.002155 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB while the DAC steps) | within budget | build/crossings/ff_wcs |
 | ff_wcs | comparator | iavdd_ua | 21.23 uA | no row; budget at most 25 uA (comparator's share of the AVDD budget) | within budget | build/crossings/ff_wcs |
-| ff_wcs | sample_hold | track_error_lsb | 8.533e-05 LSB | no row; budget at most 0.1 LSB (tracks a 0.6 V step within 0.1 LSB in 5 cycles) | within budget | build/crossings/ff_wcs |
-| ff_wcs | sample_hold | pedestal_lsb | 0.09884 LSB | no row; budget at most 0.2 LSB (pedestal under 0.2 LSB) | within budget | build/crossings/ff_wcs |
+| ff_wcs | sample_hold | track_error_lsb | 0.0001387 LSB | no row; budget at most 0.1 LSB (tracks a 0.6 V step within 0.1 LSB in 5 cycles) | within budget | build/crossings/ff_wcs |
+| ff_wcs | sample_hold | pedestal_lsb | 0.09508 LSB | no row; budget at most 0.2 LSB (pedestal under 0.2 LSB) | within budget | build/crossings/ff_wcs |
 | ff_wcs | sample_hold | droop_lsb | 0.000384 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB) | within budget | build/crossings/ff_wcs |
 | ff_wcs | sample_hold | feedthrough_lsb | 3.2e-05 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB) | within budget | build/crossings/ff_wcs |
 | ff_wcs | hold_buffer | hold_disturbance_lsb | 0.001728 LSB | no row; budget at most 0.1 LSB (held input moves under 0.1 LSB while the DAC steps) | within budget | build/crossings/ff_wcs |
@@ -133,11 +132,11 @@ one, and every other block is its schematic.
 
 | crossing | conditions | command | netlists |
 |---|---|---|---|
-| ss_cold | ss, 1.08 V, 0 C, typical passives | `signoff sim crossings/crossings.toml dac_static dac_settling tia_loop comparator sample_hold hold_buffer --corner ss_cold --samples 0 -j 1 --out build/crossings/ss_cold` | Schematic of bias, tia, comparator, sg13g2_inv_1, tia_amp and 3 more |
-| ff_hot_low | ff, 1.08 V, 70 C, bcs passives | `signoff sim crossings/crossings.toml dac_static dac_settling tia_loop comparator sample_hold hold_buffer --corner ff_hot_low --samples 0 -j 1 --out build/crossings/ff_hot_low` | Schematic of bias, tia, sg13g2_inv_1, hold_buffer, comparator and 3 more |
-| ss_bcs | ss, bcs resistors and capacitors, 1.2 V, 27 C | `signoff sim crossings/crossings.toml dac_static dac_settling tia_loop comparator sample_hold hold_buffer --corner ss_bcs --samples 0 -j 1 --out build/crossings/ss_bcs` | Schematic of bias, tia, sg13g2_inv_1, hold_buffer, comparator and 3 more |
-| ff_wcs | ff, wcs resistors and capacitors, 1.2 V, 27 C | `signoff sim crossings/crossings.toml dac_static dac_settling tia_loop comparator sample_hold hold_buffer --corner ff_wcs --samples 0 -j 1 --out build/crossings/ff_wcs` | Schematic of bias, tia, sg13g2_inv_1, hold_buffer, comparator and 3 more |
-| tt_half_iref | tt, IREF 5 uA | `signoff sim crossings/crossings.toml dac_settling tia_loop --corner tt --at iref=5u --samples 0 -j 1 --out build/crossings/tt_half_iref` | Schematic of sg13g2_inv_1, bias, tia, hold_buffer, comparator and 2 more |
+| ss_cold | ss, 1.08 V, 0 C, typical passives | `signoff sim crossings/crossings.toml dac_static dac_settling tia_loop comparator sample_hold hold_buffer --corner ss_cold --samples 0 -j 2 --out build/crossings/ss_cold` | Schematic of bias, tia, sg13g2_inv_1, hold_buffer, comparator and 3 more |
+| ff_hot_low | ff, 1.08 V, 70 C, bcs passives | `signoff sim crossings/crossings.toml dac_static dac_settling tia_loop comparator sample_hold hold_buffer --corner ff_hot_low --samples 0 -j 2 --out build/crossings/ff_hot_low` | Schematic of bias, tia, sg13g2_inv_1, hold_buffer, comparator and 3 more |
+| ss_bcs | ss, bcs resistors and capacitors, 1.2 V, 27 C | `signoff sim crossings/crossings.toml dac_static dac_settling tia_loop comparator sample_hold hold_buffer --corner ss_bcs --samples 0 -j 2 --out build/crossings/ss_bcs` | Schematic of bias, tia, sg13g2_inv_1, hold_buffer, comparator and 3 more |
+| ff_wcs | ff, wcs resistors and capacitors, 1.2 V, 27 C | `signoff sim crossings/crossings.toml dac_static dac_settling tia_loop comparator sample_hold hold_buffer --corner ff_wcs --samples 0 -j 2 --out build/crossings/ff_wcs` | Schematic of bias, tia, sg13g2_inv_1, hold_buffer, comparator and 3 more |
+| tt_half_iref | tt, IREF 5 uA | `signoff sim crossings/crossings.toml dac_settling tia_loop --corner tt --at iref=5u --samples 0 -j 2 --out build/crossings/tt_half_iref` | Schematic of sg13g2_inv_1, bias, tia, hold_buffer, comparator and 2 more |
 
 The table is the output of `python3 flow/crossings.py`, from the runs named in its last table,
 made on the working tree of this revision. The figures are from `signoff sim`; every block but the
@@ -145,20 +144,19 @@ DAC core is its schematic.
 
 ## Findings
 
-Every binding row that ran is met at every crossing: dnl, settling and tia_phase_margin, and the
-stretch row inl. Every comparator, sample-and-hold and hold buffer figure that has a budget is
-within it where the testbench ran.
+Every binding row is met at every crossing: dnl, settling and tia_phase_margin, and the stretch
+row inl. Every comparator, sample-and-hold and hold buffer figure that has a budget is within it,
+and every testbench ran (`make crossings` ended with "every binding row met and every bench ran").
 
-The sample-and-hold testbench stops at ss_bcs (ss MOS, bcs passives, 1.2 V, 27 C) and prints no
-figure: dynamic and true gmin stepping, source stepping and the transient operating point all
-fail ("timestep too small", trouble with node `trk`), and every node of the block reads NaN. The
-same testbench runs at ss_cold, ff_hot_low and ff_wcs. The testbench drives its TRK and PD kit
-inverters straight from PWL sources. The case is pending and has not been mended.
+The sample-and-hold testbench first stopped at ss_bcs (ss MOS, bcs passives, 1.2 V, 27 C) and
+printed no figure: dynamic and true gmin stepping, source stepping and the transient operating
+point all failed ("timestep too small", trouble with node `trk`). It drove its TRK and PD kit
+inverters straight from PWL sources; it now drives them through 5 kOhm and 100 fF, as every other
+bench does, and runs at every crossing (pedestal 0.17 LSB at ss_bcs).
 
 signoff labels every row figure "on the schematic", and its closing line lists the other blocks as
 schematics, while the DAC core that it simulated is the Magic extraction of
 `build/layout/dac_core.gds` (the header of each run's `cells.spice`).
 
 The half-IREF run passes `iref=5u` as a parameter ahead of the decks' own `.param iref=10u`. Its
-crossover frequency (5.6 MHz) lies below that of every 10 uA crossing (7.6 to 8.6 MHz), which
-shows that 5 uA took effect.
+crossover frequency lies below that of every 10 uA crossing, which shows that 5 uA took effect.

@@ -11,20 +11,21 @@ cost follows the number of transistors and of time points, and the solver matter
 | run | wall | CPU (user) | conditions |
 |---|---|---|---|
 | `signoff run signoff/delsar.toml -j 8`, working tree before commit | 60.4 min (spec 3,403 s, faults 219 s) | 294 min | extracted DAC core; two crossing runs shared the 8 cores; the six slow conversions stopped at their first operating point after their trims, so about 70 CPU-minutes of them are missing |
-| CI_LINE
+| `.ci/run` on a clean clone, commit 673583c, empty HOME | 57.8 min in all; `signoff run signoff/delsar.toml` 55.8 min (spec 3,175 s, faults 175 s), `signoff/dac_core.toml` 1.3 min | 382 min for delsar (22,891 s user, 54 s system) | extracted DAC core; nothing else ran on the machine except a crossings run on two cores in its first 25 minutes; no simulator stop |
 
-Run minutes of each bench in the first run above (`python3 flow/run_minutes.py build/signoff/delsar`;
-each run is one ngspice thread, so its time is close to its CPU time):
+Run minutes of each bench in the CI run (`python3 flow/run_minutes.py build/signoff/delsar`, which
+`.ci/run` prints; each run is one ngspice thread, so its time is close to its CPU time):
 
 | bench | run minutes | longest run | runs |
 |---|---|---|---|
-| conversion | 180.1 | 15.4 | 18 (six slow ones stopped early) |
-| dac_static | 92.4 | 2.4 | 43 (three corners and 40 mismatch seeds) |
-| channel | about 100 | about 17 | 6 |
-| dac_settling | 7.0 | 2.5 | 3 |
-| tia_loop | 1.6 | 0.6 | 3 |
-| powerdown | 0.9 | 0.9 | 1 |
-| faults | 3.7 min wall | | 3 |
+| conversion | 203.1 | 13.4 | 18 (six levels at three corners, each with its four static trims) |
+| dac_static | 104.5 | 3.0 | 46 (three corners, 40 mismatch seeds, three reruns under the layout fault) |
+| channel | 98.5 | 16.6 | 6 (two frames each) |
+| dac_settling | 4.3 | 1.5 | 3 |
+| faults | 3.8 | 2.9 | 3 |
+| tia_loop | 2.7 | 0.5 | 6 (three under the Miller capacitor fault) |
+| powerdown | 0.7 | 0.7 | 1 |
+| all | 417.6 | 16.6 | 85 |
 
 `.ci/run` prints the same table after each `signoff run`, with the wall, user and system time of
 the run and the wall time of the whole job.
