@@ -1,9 +1,10 @@
 .subckt hold_buffer AVDD AVSS IN OUT IBIAS PD
 
 * power-down
-* the core hangs from one header, because the long nmos mirrors leak when hot
+* the core hangs from one header, because the long nmos mirrors leak when hot; its nodes then float,
+* which is why the whole-channel decks give every node 1 Tohm for their power-down operating point
 XMH switched PD AVDD AVDD sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 10 mV drop at 5 uA, slow
-XMP0 IBIAS PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP0 IBIAS PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum switch: holds the pin, and so every nmos mirror, off
 
 * bias
 * the pin's diode stands on the mirror diode, so the pin is also the nmos cascode gate
@@ -28,13 +29,13 @@ XM4 sink_2 IN tail_p tail_p sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8
 * folded cascode: low-voltage cascode mirror on top, cascoded sinks below
 XMP1 fold_1 mirror_p switched AVDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA at rest
 XMP2 fold_2 mirror_p switched AVDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPC1 mirror_p bias_c fold_1 AVDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPC1 mirror_p bias_c fold_1 AVDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the size of the sources below, so bias_c sets their vds at one saturation voltage
 XMPC2 gate_p bias_c fold_2 AVDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNC1 mirror_n IBIAS sink_1 AVSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow: its vgs exceeds the pin diode's, so the sinks keep 0.2 to 0.28 V
 XMNC2 gate_n IBIAS sink_2 AVSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * class-ab control between the output gates, repeated in the mirror's branch so both branches match
-XMAP1 mirror_p bias_ab mirror_n mirror_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAP1 mirror_p bias_ab mirror_n mirror_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the size of the replica XMB8, so the output pmos carries four times its current
 XMAN1 mirror_p IBIAS mirror_n AVSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a quarter of the cascode current each
 XMAP gate_p bias_ab gate_n gate_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAN gate_p IBIAS gate_n AVSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
