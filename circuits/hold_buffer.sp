@@ -35,7 +35,7 @@ XMNC1 mirror_n IBIAS sink_1 AVSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.
 XMNC2 gate_n IBIAS sink_2 AVSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * class-ab control between the output gates, repeated in the mirror's branch so both branches match
-XMAP1 mirror_p bias_ab mirror_n mirror_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the size of the replica XMB8, so the output pmos carries four times its current
+XMAP1 mirror_p bias_ab mirror_n mirror_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the size of the replica XMB8, so the loop of vsg above sets the output's rest current
 XMAN1 mirror_p IBIAS mirror_n AVSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a quarter of the cascode current each
 XMAP gate_p bias_ab gate_n gate_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAN gate_p IBIAS gate_n AVSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
