@@ -12,6 +12,7 @@ cost follows the number of transistors and of time points, and the solver matter
 |---|---|---|---|
 | `signoff run signoff/delsar.toml -j 8`, working tree before commit | 60.4 min (spec 3,403 s, faults 219 s) | 294 min | extracted DAC core; two crossing runs shared the 8 cores; the six slow conversions stopped at their first operating point after their trims, so about 70 CPU-minutes of them are missing |
 | `.ci/run` on a clean clone, commit 673583c, empty HOME | 57.8 min in all; `signoff run signoff/delsar.toml` 55.8 min (spec 3,175 s, faults 175 s), `signoff/dac_core.toml` 1.3 min | 382 min for delsar (22,891 s user, 54 s system) | extracted DAC core; nothing else ran on the machine except a crossings run on two cores in its first 25 minutes; no simulator stop |
+| `.ci/run` on a clean clone, commit 7e81e72 (documents after 673583c), empty HOME, alone on the machine | 49.7 min in all; `signoff run signoff/delsar.toml` 48.5 min (spec 2,723 s, faults 185 s), `signoff/dac_core.toml` 0.9 min | 353 min for delsar (21,156 s user, 49 s system) | the same rows met; SIGNOFF OPEN and SIGNOFF PASS |
 
 Run minutes of each bench in the CI run (`python3 flow/run_minutes.py build/signoff/delsar`, which
 `.ci/run` prints; each run is one ngspice thread, so its time is close to its CPU time):
