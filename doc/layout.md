@@ -95,34 +95,34 @@ block alone at tt, slow and fast) ends in `SIGNOFF PASS`:
   the 64 static currents 0.016 to 0.055 LSB over tt, slow and fast (limit 0.6), extracted.
 
 The converter's rows on the extracted core: `signoff/delsar.toml` gives dac_core its layout, and
-the estimated wire loads of `circuits/dac_core.sp` are gone. Each figure below is from
-`signoff sim signoff/delsar.toml BENCH --corner C --samples 0 -j 1`, in which the DAC core is the
-netlist that Magic extracted from the GDS (capacitance only) and the bias, TIA and comparator are
-schematics. Before the layout, the schematic gave dnl 0.013 to 0.028 LSB, settling 0.003 to 0.027
-LSB and inl up to 0.39 LSB over the three corners.
+the estimated wire loads of `circuits/dac_core.sp` are gone. Each figure below is from the
+clean-clone `.ci/run` of commit 673583c (`signoff run signoff/delsar.toml`), in which the DAC core
+is the netlist that Magic extracted from the GDS (capacitance only) and the bias, TIA, input
+buffers and comparator are schematics. Before the layout, the schematic gave dnl 0.013 to 0.028
+LSB, settling 0.003 to 0.027 LSB (then read at one instant) and inl up to 0.39 LSB over the three
+corners.
 
 | row (bench) | corner | extracted core | limit |
 |---|---|---|---|
-| dnl (dac_static) | tt | 0.017 LSB | 0.6 LSB |
-| dnl (dac_static) | slow | 0.013 LSB | 0.6 LSB |
-| dnl (dac_static) | fast | 0.028 LSB | 0.6 LSB |
-| inl, stretch (dac_static) | tt | 0.109 LSB | 0.5 LSB |
-| inl, stretch (dac_static) | slow, fast | 0.054, 0.385 LSB | 0.5 LSB |
-| settling (dac_settling) | tt | 0.021 to 0.027 LSB | 0.5 LSB |
+| dnl (dac_static) | tt, slow, fast | 0.016, 0.013, 0.028 LSB | 0.6 LSB |
+| inl, stretch (dac_static) | tt, slow, fast | 0.106, 0.054, 0.374 LSB | 0.5 LSB |
+| settling (dac_settling) | tt | 0.022 to 0.027 LSB | 0.5 LSB |
 | settling (dac_settling) | slow | 0.028 to 0.031 LSB | 0.5 LSB |
-| settling (dac_settling) | fast | 0.021 to 0.103 LSB | 0.5 LSB |
-| tia_phase_margin (tia_loop) | tt, slow, fast | 88.0, 89.8, 86.2 deg | at least 60 deg |
+| settling (dac_settling) | fast | 0.021 to 0.102 LSB | 0.5 LSB |
+| tia_phase_margin (tia_loop) | tt, slow, fast | 88.3, 89.8, 86.5 deg | at least 60 deg |
 
-The two settling figures are the two arrays; the fast corner's worse one grew from 0.027 to 0.103
+The two settling figures are the two arrays; the fast corner's worse one grew from 0.027 to 0.102
 LSB with the drawn wiring (SUM carries 261 fF of wiring, 100 fF of it to VBN and 78 fF to VBP, and
 VBN and VBP 287 and 239 fF, against the 150 and 60 fF estimated before), still a fifth of the limit.
 
 Mismatch: the extracted transistors draw the kit's mismatch. Three samples of dac_static at tt
 (`--samples 3`, seeds 1 to 3) gave a largest |DNL| of 0.123 to 0.145 LSB and INL of 0.21 to 0.52
-LSB, against 0.017 and 0.109 LSB without mismatch. The row dnl_mismatch (40 samples) was not run.
+LSB, against 0.017 and 0.109 LSB without mismatch. In the CI run above the row dnl_mismatch
+(40 seeds at tt) passed 40 of 40, with a median of 0.17, a 95th percentile of 0.41 and a worst of
+0.46 LSB.
 
-Not run on the extracted core: the whole-channel benches (channel, conversion, powerdown), whose
-rows include the DAC core too.
+The whole-channel benches (channel, conversion, powerdown) ran on the extracted core in the same
+CI run; their figures are in the README.
 
 ## Planted fault
 
@@ -130,7 +130,7 @@ rows include the DAC core too.
 bit 3's gate line, in both arrays, as a slip in typing the map would. LVS refuses it (checked with
 `signoff run --only lvs` on a copy of `signoff/dac_core.toml` pointing at the patched GDS: the
 nets gn4, gn5, gp4 and gp5 carry 17 and 31 gates in place of 16 and 32); in the converter's
-configuration the dnl row catches it. Checked by hand: the patch applies
+configuration the dnl row catches it (the faults of the CI run above: 3 of 3 caught). Checked by hand: the patch applies
 (`patch --dry-run -p1`), and dac_static at tt on the patched, rebuilt and extracted core printed
 dnl_lsb = 1 (the step into bit 4 is zero: 32 sub-units on either side of it) and inl_lsb = 0.61.
 
