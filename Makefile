@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all deps ctrl gmid logic layout layout-png crossings comparator-offset test main clean
+.PHONY: all deps ctrl gmid logic flow flow-png records layout layout-png crossings comparator-offset test main clean
 LEVEL ?= 3
 
 all: ctrl
@@ -17,6 +17,14 @@ gmid:
 logic:
 	bash benches/logic/run.sh
 
+# the controller through the kit's stock OpenROAD flow, as signoff's flow bench runs it
+flow:
+	bash flow/run_flow.sh build/flow
+
+# the committed picture of the routed controller
+flow-png: flow
+	$(PYTHON_EXE) flow/layout_png.py build/flow/orfs/results/ihp-sg13g2/sar_ctrl/base/6_final.gds doc/sar_ctrl.png
+
 # the DAC core's GDS, which signoff/dac_core.toml and signoff/delsar.toml read (never committed)
 layout: deps
 	$(PYTHON) layout/dac_core.py --out build/layout/dac_core.gds
@@ -28,6 +36,11 @@ layout-png: layout
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: layout
 	$(PYTHON) flow/crossings.py --out build/crossings --cores 2
+
+# outside CI: full linearity, long spectra and trim through the model at each corner, with the
+# datasheet's plots; writes doc/records.md and doc/plots/ (three ngspice runs at a time)
+records: deps ctrl layout
+	$(PYTHON) flow/records.py
 
 # outside CI: the comparator's offset over 40 mismatch seeds at tt
 comparator-offset: layout

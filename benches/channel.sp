@@ -61,7 +61,18 @@ rsrc SRC VIN 10k
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/delsar.sp
-xdut AVDD 0 DVDD 0 VIN VMID IREF CLK PD D0 D1 D2 D3 D4 D5 DV delsar
+xdut AVDD 0 VIN VMID IREF PD CMP LAT TRK PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5
++ delsar_analog
+
+* the controller acts as its synthesised gate-level netlist on the kit's cell models, run in
+* Icarus through d_cosim; its transistors are not simulated in this bench (the macro's netlist,
+* circuits/delsar.sp, keeps them). delay: the cells' clock-to-output delay into these loads,
+* 0.4 to 0.9 ns in the transistor netlist at tt, which the zero-delay cell models lack.
+.model sar_ctrl_netlist d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/sar_ctrl_cosim.vvp"]
++ delay=400p
+.include $ROOT/benches/sar_ctrl_cosim.sp
+xctrl CLK PD CMP LAT TRK PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5 D0 D1 D2 D3 D4 D5
++ DV sar_ctrl_cosim
 * outputs loaded by a standard-cell input each
 xl0 L0 D0 DVDD 0 sg13g2_inv_1
 xl1 L1 D1 DVDD 0 sg13g2_inv_1
@@ -77,7 +88,7 @@ xlv LV DV DVDD 0 sg13g2_inv_1
 * from each node gives the floating nodes a value (on the 0.5 pF hold node a time constant of 0.5 s)
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .control
-save v(dv) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.trk) v(xdut.lat) v(xdut.vh) i(vdd)
+save v(dv) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(trk) v(lat) v(xdut.vh) i(vdd)
 tran 5n $&tstopc
 let half = vddc/2
 let lsbv = 0.6/64
@@ -89,10 +100,10 @@ let t_dv1 = -1
 let t_dv2 = -1
 
 * the holds must fall where the input schedule expects them
-meas tran t_trk1 when v(xdut.trk)=half fall=1
+meas tran t_trk1 when v(trk)=half fall=1
 let skew = abs(t_trk1 - thold1c)
 if framesc = 2
-  meas tran t_trk2 when v(xdut.trk)=half fall=2
+  meas tran t_trk2 when v(trk)=half fall=2
   let skew = max(skew, abs(t_trk2 - thold2c))
 end
 if skew > 30e-9
@@ -148,7 +159,7 @@ let which = 1
 while which <= framesc
   let rise = 7*(which - 1) + 1
   let t_sign = -1
-  meas tran t_sign when v(xdut.lat)=half rise=$&rise
+  meas tran t_sign when v(lat)=half rise=$&rise
   if t_sign = -1
     echo "channel: no sign latch in conversion $&which"
     quit 1
@@ -159,7 +170,7 @@ while which <= framesc
   while k < 7
     let rise = 7*(which - 1) + 1 + k
     let t_lat = -1
-    meas tran t_lat when v(xdut.lat)=half rise=$&rise
+    meas tran t_lat when v(lat)=half rise=$&rise
     let vh_lat = -1
     meas tran vh_lat find v(xdut.vh) at=$&t_lat
     if t_lat = -1 or vh_lat = -1 or vh_sign = -1

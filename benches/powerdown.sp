@@ -30,7 +30,17 @@ rsrc SRC VIN 10k
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/delsar.sp
-xdut AVDD 0 DVDD 0 VIN VMID IREF CLK PD D0 D1 D2 D3 D4 D5 DV delsar
+xdut AVDD 0 VIN VMID IREF PD CMP LAT TRK PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5
++ delsar_analog
+
+* the controller acts as its synthesised gate-level netlist on the kit's cell models, run in
+* Icarus through d_cosim; its transistors are not simulated in this bench (the macro's netlist,
+* circuits/delsar.sp, keeps them), and DVDD is not metered
+.model sar_ctrl_netlist d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/sar_ctrl_cosim.vvp"]
++ delay=400p
+.include $ROOT/benches/sar_ctrl_cosim.sp
+xctrl CLK PD CMP LAT TRK PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5 D0 D1 D2 D3 D4 D5
++ DV sar_ctrl_cosim
 
 .options method=gear reltol=1e-4
 .control

@@ -33,8 +33,8 @@ XM10 pre_p cascode fold_p AVSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p p
 * preamp loads
 XR1 switched pre_n AVSS rppd w=0.5u l=108u b=0 $ 55 kohm: gain 4 with both pairs on
 XR2 switched pre_p AVSS rppd w=0.5u l=108u b=0
-XC1 pre_n AVSS cap_cmim w=8u l=8u $ 100 fF: bandwidth and noise limit, 5 ns against a 391 ns track
-XC2 pre_p AVSS cap_cmim w=8u l=8u
+XC1 pre_n AVSS cap_cmim w=11.3u l=11.3u $ 200 fF: bandwidth and noise limit, 11 ns against a 391 ns track; at 100 fF the input buffers' noise took the decision path to 0.53 mV rms
+XC2 pre_p AVSS cap_cmim w=11.3u l=11.3u
 cw_pre_n pre_n AVSS 2f $ wire estimate
 cw_pre_p pre_p AVSS 2f $ wire estimate
 

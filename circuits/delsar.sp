@@ -1,4 +1,5 @@
-.subckt delsar AVDD AVSS DVDD DVSS VIN VMID IREF CLK PD D0 D1 D2 D3 D4 D5 DV
+.subckt delsar_analog AVDD AVSS VIN VMID IREF PD CMP LAT TRK PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1
++ NEN2 NEN3 NEN4 NEN5
 
 XBIAS AVDD AVSS IREF PD VBN VBP VCN VCP IBT IBC IBH IBD bias
 XDAC AVDD AVSS SUM PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5 VBN VBP VCN VCP PD dac_core
@@ -10,7 +11,6 @@ XSH AVDD AVSS VIN TRK VH PD sample_hold
 XBH AVDD AVSS VH VHB IBH PD hold_buffer
 XBD AVDD AVSS VDAC VDB IBD PD hold_buffer
 XCMP AVDD AVSS VHB VDB LAT CMP CMPB IBC PD comparator
-XCTRL CLK PD CMP LAT TRK PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5 D0 D1 D2 D3 D4 D5 DV DVDD DVSS sar_ctrl
 
 * estimated wire loads between blocks
 cw_sum SUM AVSS 30f
@@ -41,4 +41,12 @@ cw_nen2 NEN2 AVSS 15f
 cw_nen3 NEN3 AVSS 15f
 cw_nen4 NEN4 AVSS 15f
 cw_nen5 NEN5 AVSS 15f
+.ends delsar_analog
+
+* the macro: the analog blocks and the controller's netlist of kit cells
+.subckt delsar AVDD AVSS DVDD DVSS VIN VMID IREF CLK PD D0 D1 D2 D3 D4 D5 DV
+XANALOG AVDD AVSS VIN VMID IREF PD CMP LAT TRK PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4
++ NEN5 delsar_analog
+XCTRL CLK PD CMP LAT TRK PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5 D0 D1 D2 D3 D4 D5
++ DV DVDD DVSS sar_ctrl
 .ends delsar

@@ -39,8 +39,10 @@ Findings on the plan
      - serious
      - PD clears every flop asynchronously and forces every output off. Release goes through two
        flops, and DV follows only a frame that took its own sample.
-     - ``logic_reset`` (stopped clock in power-down, PD raised in each of the 16 cycles) and
-       ``logic_bench``. Every whole-channel run starts from power-down.
+     - ``logic_bench``: PD raised in each of the 16 cycles, in both halves, with the clock running,
+       stopped high and stopped low; every output must fall within 1 ns and stay low, and the next
+       release must start a clean frame. ``logic_reset``: no output unknown after reset and after
+       power-down. Every whole-channel run starts from power-down.
    * - R4
      - The reference current flowed through the IREF pin in power-down, 55 times the row.
      - serious
@@ -85,8 +87,8 @@ Findings on the plan
    * - m4
      - An untrimmed model at the slow corner loses codes 0 and 63.
      - minor
-     - The model applies the conversion bench's trim.
-     - *open*: the ``model`` bench (``model_codes``).
+     - The model applies the conversion bench's trim, from its own levels 0, 31, 32 and 63.
+     - ``model_codes`` (the ``model`` bench at every corner, with that trim).
    * - m5
      - The plan cited a CI-time row that does not exist.
      - minor
@@ -224,7 +226,54 @@ whole-channel decks at tt with the conversion bench's trims.
      - The one planted fault, a late latch window in the RTL, is a logic slip; no circuit or layout
        fault was planted.
      - minor
-     - Three ``[[fault]]`` entries: the late b4 latch window (``logic_bench``), the Miller
-       capacitor drawn at the feedback capacitor's size (``tia_phase_margin``) and one b4
-       sub-unit of each array drawn on the b3 gate line (``dnl``).
+     - Four ``[[fault]]`` entries: the late b4 latch window (``logic_bench``), the Miller
+       capacitor drawn at the feedback capacitor's size (``tia_phase_margin``), one b4
+       sub-unit of each array drawn on the b3 gate line in the layout (``dnl``), and the TIA's
+       output source drawn for its rest current alone (``model_agreement``, a figure of the model).
      - The faults of ``signoff run``; each must turn its met row into a miss.
+
+Review of the model and flow landing
+------------------------------------
+
+Found while the model bench, the controller's flow and the co-simulated controller were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The comparator's noise was judged without its input buffers. Through the buffers and the
+       comparator together the decision saw 0.53 mV rms at tt, over the budget of 0.05 LSB
+       (0.47 mV), since the preamp's 100 fF loads passed most of the buffers' band.
+     - minor
+     - The preamp's loads are 200 fF: 0.44 mV at tt; the decision takes 9.2 ns at slow against
+       20 ns.
+     - ``benches/decision.sp``, which the ``model`` bench runs at every corner; the model prints
+       ``input_noise_uv`` and carries the noise into ``sndr``. The comparator bench (decision
+       time), run by hand at slow.
+   * - M2
+     - A TIA transresistance taken from the slope across the full range turned negative for a TIA
+       that cannot reach one end, and so hid the fault from the model's agreement.
+     - minor
+     - The model takes the small-signal slope over 4 LSB either way; what the TIA cannot reach
+       shows in the static levels, against the model's even steps.
+     - ``model_agreement``, and the planted fault ``tests/faults/narrow_tia_source.patch``
+       (agreement 0.25 LSB at tt and 0.55 at slow with it, 0.017 without).
+   * - M3
+     - The controller's 1,626 transistors set the cost of every whole-channel run (16 minutes for
+       two frames), and CI could not reach 30 minutes.
+     - serious
+     - The whole-channel benches run the controller as its synthesised gate-level netlist on the
+       kit's cell models in Icarus, coupled by d_cosim, with the input loads of its cells and
+       outputs driven through 2 kOhm with 150 ps and 50 ps edges; the macro's netlist
+       (``circuits/delsar.sp``) keeps the cells. The codes, trims, first DV, power and power-down
+       current came out as with the transistors (``doc/runtime.md``). The cell models carry no
+       delay, so the controller's own timing at slow and fast is no longer in these runs.
+     - The controller's timing: ``flow_slack_slow`` and ``flow_slack_fast`` (the routed block,
+       5% derate). Its function: ``logic_bench`` and ``logic_reset`` on the RTL, and the same
+       benches on the netlist in ``make ctrl``.

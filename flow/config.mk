@@ -16,9 +16,19 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 
+# the platform's tracks miss the cells' grid
+export MAKE_TRACKS   = $(PROJECT_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
+
 # the Liberty fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# the SDC is read again once the tree is built, so that the repair sees propagated clocks;
+# SDC_FILE is no longer set in that step
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
+export SAR_CTRL_SDC           = $(PROJECT_ROOT)/flow/sar_ctrl.sdc
 
 export HOLD_SLACK_MARGIN = 0.1
 

@@ -4,6 +4,11 @@ set clk_period 390.625
 create_clock -name clk -period $clk_period [get_ports CLK]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
+# read again once the tree is built (post-tree repair and the corner timing)
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
 # 5% on cells and nets, early and late
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -17,9 +22,9 @@ set_input_delay -clock clk -min 1 [get_ports CMP]
 set_input_delay -clock clk -clock_fall -max 20 -add_delay [get_ports CMP]
 set_input_delay -clock clk -clock_fall -min 1 -add_delay [get_ports CMP]
 
-# PD is asynchronous: its release is synchronised inside, and every other flop holds its
-# cleared value until the synchroniser lets the count go, so only the spread of the
-# reset tree is bounded
+# PD is asynchronous: its release is synchronised inside, and no other flop changes until
+# the synchroniser lets the count go (lat_fall does, but it only masks lat_rise, which stays
+# cleared), so only the spread of the reset tree is bounded
 set_max_delay 20 -ignore_clock_latency -from [get_ports PD]
 set_false_path -hold -from [get_ports PD]
 

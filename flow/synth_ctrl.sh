@@ -59,4 +59,21 @@ if [ "$bad" != 0 ] || [ "$figures" != 3 ]; then
   exit 1
 fi
 
+# the netlist on the kit's cell models inside the wrapper that the whole-channel benches load
+# through d_cosim; the kit's models are taken as they are, so only their own lines may warn
+iverilog -g2012 -Wall -Wno-timescale -s sar_ctrl_cosim -o "$out/sar_ctrl_cosim.vvp" \
+  benches/logic/sar_ctrl_cosim.sv "$out/sar_ctrl.v" $models > "$out/sar_ctrl_cosim.compile.log" 2>&1 \
+  || { cat "$out/sar_ctrl_cosim.compile.log" >&2; echo "synth_ctrl: the co-simulated netlist does not compile" >&2; exit 1; }
+if grep -v "^$cells/verilog/" "$out/sar_ctrl_cosim.compile.log" >&2; then
+  echo "synth_ctrl: the co-simulated netlist compiles with warnings" >&2
+  exit 1
+fi
+# d_cosim drives the ports of the one top module
+roots=$(grep -c '^S_[0-9a-fx]* \.scope module, "[^"]*" "[^"]*" [0-9]* [0-9]*;$' "$out/sar_ctrl_cosim.vvp" || true)
+if [ ! -s "$out/sar_ctrl_cosim.vvp" ] || [ "$roots" != 1 ] \
+  || ! grep -q '\.scope module, "sar_ctrl_cosim" "sar_ctrl_cosim"' "$out/sar_ctrl_cosim.vvp"; then
+  echo "synth_ctrl: $out/sar_ctrl_cosim.vvp has not sar_ctrl_cosim as its one top module" >&2
+  exit 1
+fi
+
 cat "$out/sar_ctrl_cells.txt"

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import extract
+from conversion import TRIM_INDICES, gain_trim, offset_trim
 
 LSB = 0.6 / 64
 RANGE_LOW = 0.3
@@ -42,6 +43,9 @@ SINE_CYCLES = 51
 SINE_LEVEL_DBFS = -1.0
 RAMP_POINTS_PER_LSB = 32
 
+# held levels at which the decision path's offset is simulated (benches/decision.sp)
+OFFSET_LEVELS = (0.3, 0.6, 0.9)
+
 # inputs of the first conversions after power-down release, in LSB from the nominal mid-rail:
 # both ends, both sides of mid-rail, and a quarter LSB past each array's b4 transition
 WAKEUP_INPUTS_LSB = (-30.3, -16.75, -2.3, 2.3, 16.75, 30.3)
@@ -59,9 +63,10 @@ class Converter:
     resistance: float = 9375.0
     tia_offset: float = 0.0
     gain: float = 1.0
-    comparator_offset: float = 0.0
+    comparator_offset: float | tuple = 0.0
     comparator_noise: float = 0.0
     hold_noise: float = 0.0
+    hold_coupling: float = 0.0
     wakeup_tau: float = 0.0
     settling_tau: float = 0.0
     seed: int = 1
@@ -90,15 +95,16 @@ class Converter:
                                 np.where(upper, index - MID_CODE, MID_CODE - 1 - index))
 
     def trimmed(self):
-        """IREF sets the mean step to one LSB, then VMID centres the levels on the ideal ones."""
-        levels = self.static_levels()
-        mean_step = (levels[-1] - levels[0]) / (CODES - 1)
-        if not mean_step > 0.0:
-            raise ModelError(f"static levels do not rise from code 0 to {CODES - 1} "
-                             f"(mean step {mean_step:.4g} V): arrays or polarity swapped")
-        scaled = replace(self, gain=self.gain * LSB / mean_step)
-        ideal = RANGE_LOW + (np.arange(CODES) + 0.5) * LSB
-        return replace(scaled, vmid=self.vmid - np.mean(scaled.static_levels() - ideal))
+        """The conversion bench's trim, from the static levels 0, 31, 32 and 63 alone: IREF
+        sets their mean step to one LSB, then VMID centres them on their ideal places."""
+        indices = list(TRIM_INDICES)
+        levels = self.static_levels()[indices]
+        if not levels[-1] > levels[0]:
+            raise ModelError(f"static levels do not rise from code 0 to {CODES - 1}: "
+                             f"arrays or polarity swapped")
+        scaled = replace(self, gain=self.gain * gain_trim(levels, 1.0, indices))
+        return replace(scaled, vmid=offset_trim(scaled.static_levels()[indices], self.vmid,
+                                                indices))
 
     def wake(self, since_release):
         if since_release is None or self.wakeup_tau <= 0.0:
@@ -110,6 +116,18 @@ class Converter:
             return target
         return target + (start - target) * np.exp(-wait / self.settling_tau)
 
+    def offset(self, held):
+        """The decision path's offset at the held level, between the levels simulated."""
+        if np.ndim(self.comparator_offset) == 0:
+            return self.comparator_offset
+        return np.interp(held, OFFSET_LEVELS, self.comparator_offset)
+
+    def decide(self, held, vdac, rest, rng):
+        """The comparator: held input, moved by the DAC's coupling, against the DAC output."""
+        seen = held + self.hold_coupling * (vdac - rest)
+        noise = self.comparator_noise * rng.standard_normal(np.shape(held))
+        return seen > vdac + self.offset(held) + noise
+
     def convert(self, vin, rng, release_time=None):
         """Codes of the held inputs; release_time is the time of the sign latch after release."""
         vin = np.atleast_1d(np.asarray(vin, dtype=float))
@@ -119,12 +137,12 @@ class Converter:
             latches = [release_time + (periods - FIRST_FRAME_LATCHES[0]) * CLOCK_PERIOD
                        for periods in FIRST_FRAME_LATCHES]
 
-        def comparator(vdac):
-            noise = self.comparator_noise * rng.standard_normal(vin.shape)
-            return held > vdac + self.comparator_offset + noise
-
         # sign against the TIA output with both arrays off
         rest = np.full(vin.shape, self.vmid + self.tia_offset)
+
+        def comparator(vdac):
+            return self.decide(held, vdac, rest, rng)
+
         sign = np.where(comparator(rest), 1, -1)
         upward = sign > 0
 
@@ -208,7 +226,8 @@ def dnl_agreement(converter, measured_levels):
 PARAMETERS = {
     "vmid_v": "vmid", "tia_resistance_ohm": "resistance", "tia_offset_v": "tia_offset",
     "comparator_offset_v": "comparator_offset", "comparator_noise_v": "comparator_noise",
-    "hold_noise_v": "hold_noise", "wakeup_tau_s": "wakeup_tau", "settling_tau_s": "settling_tau",
+    "hold_noise_v": "hold_noise", "hold_coupling": "hold_coupling",
+    "wakeup_tau_s": "wakeup_tau", "settling_tau_s": "settling_tau",
 }
 
 
@@ -279,7 +298,13 @@ def from_parameters(data, where="parameters"):
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise ModelError(f"{where}: seed must be a non-negative integer")
     mismatch = np.random.default_rng([seed, 0])
-    values = {field: number(key, data[key]) for key, field in PARAMETERS.items() if key in data}
+    values = {field: number(key, data[key]) for key, field in PARAMETERS.items()
+              if key in data and key != "comparator_offset_v"}
+    if "comparator_offset_v" in data:
+        offset = data["comparator_offset_v"]
+        values["comparator_offset"] = (
+            tuple(number_list("comparator_offset_v", offset, len(OFFSET_LEVELS)))
+            if isinstance(offset, list) else number("comparator_offset_v", offset))
     if values.get("resistance", 1.0) <= 0.0:
         raise ModelError(f"{where}: tia_resistance_ohm must be positive")
     for field in ("comparator_noise", "hold_noise", "wakeup_tau", "settling_tau"):
@@ -304,6 +329,8 @@ def evaluate(converter, trim=True, measured_levels=None):
     figures["bad_codes"] = ramp["bad_codes"]
     sine = sine_spectrum(converter)
     figures["sndr_db"] = sine["sndr_db"]
+    figures["enob_bits"] = (sine["sndr_db"] - 1.76) / 6.02
+    figures["input_noise_uv"] = float(np.hypot(converter.hold_noise, converter.comparator_noise)) * 1e6
     figures["wakeup_error_lsb"] = int(np.max(wakeup_errors(converter)))
     if measured_levels is not None:
         figures["dnl_agreement_lsb"] = dnl_agreement(converter, measured_levels)

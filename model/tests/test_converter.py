@@ -101,7 +101,7 @@ def test_ideal_ramp_has_no_bad_code():
 def test_ideal_sndr_is_that_of_a_six_bit_quantiser():
     sine = model.sine_spectrum(ideal())
     assert sine["frequency_hz"] == pytest.approx(996.09375)
-    assert sine["sndr_db"] == pytest.approx(IDEAL_SNDR, abs=1.0)
+    assert sine["sndr_db"] == pytest.approx(IDEAL_SNDR, abs=0.5)
     assert np.max(sine["power_dbfs"]) == pytest.approx(model.SINE_LEVEL_DBFS, abs=0.1)
 
 
@@ -128,6 +128,37 @@ def test_comparator_offset_under_half_an_lsb_keeps_every_code():
         ramp = model.ramp_codes(ideal(comparator_offset=offset))
         assert ramp["bad_codes"] == 0
         assert codes_of(ideal(comparator_offset=offset), [0.6])[0] == 32
+
+
+def test_trim_is_the_conversion_benchs_four_levels():
+    converter = with_bit(ideal(tia_offset=1.3 * LSB), "n_bits", 4, 1.1)
+    trimmed = converter.trimmed()
+    levels = trimmed.static_levels()[[0, 31, 32, 63]]
+    assert (levels[-1] - levels[0]) / 63 == pytest.approx(LSB, rel=1e-12)
+    ideal_places = model.RANGE_LOW + (np.array([0, 31, 32, 63]) + 0.5) * LSB
+    assert np.mean(levels - ideal_places) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("coupling, code", [(0.0, 51), (0.05, 52), (-0.05, 50)])
+def test_hold_coupling_is_a_gain_error_with_its_sign(coupling, code):
+    # the held input follows the DAC by the coupling: it resolves (vin - rest) / (1 - coupling)
+    vin = 0.6 + 19.2 * LSB
+    assert codes_of(ideal(hold_coupling=coupling), [vin])[0] == code
+
+
+def test_offset_by_level_is_interpolated():
+    converter = ideal(comparator_offset=(3.0 * LSB, 0.0, 0.0))
+    low, high = 0.3 + 4.2 * LSB, 0.6 + 20.2 * LSB
+    assert list(codes_of(ideal(), [low, high])) == [4, 52]
+    # 3 lsb at 0.3 V, 2.6 lsb at 0.3394 V: the low input decides as if 2.6 lsb lower
+    assert list(codes_of(converter, [low, high])) == [2, 52]
+
+
+def test_offset_by_level_needs_three_levels():
+    with pytest.raises(ModelError, match="list of 3"):
+        model.from_parameters({"n_array": {"subunit_a": SUBUNIT},
+                               "p_array": {"subunit_a": SUBUNIT},
+                               "comparator_offset_v": [1e-3, 0.0]})
 
 
 def test_comparator_offset_shifts_the_transfer_with_its_sign():
@@ -278,7 +309,7 @@ def test_command_line_prints_figures_only():
     names = [line.split(" = ")[0] for line in completed.stdout.splitlines()]
     assert names == ["dnl_lsb", "dnl_within_0p8", "inl_lsb", "iref_trim", "vmid_trim_v",
                      "missing_codes", "nonmonotonic_codes", "bad_codes", "sndr_db",
-                     "wakeup_error_lsb"]
+                     "enob_bits", "input_noise_uv", "wakeup_error_lsb"]
     for line in completed.stdout.splitlines():
         float(line.split(" = ")[1])
 

@@ -1,0 +1,49 @@
+tia gain: transresistance and offset of the TIA with the DAC core on SUM, all bits off
+.param iref=10u
+.csparam vddc={vdd}
+.csparam vmidc={vmid}
+
+* supplies and reference as in the static bench
+vdd AVDD 0 {vdd}
+vref VREF 0 {vdd}
+vmid VMID 0 {vmid}
+iset RS 0 {iref}
+xps RS RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xpo IREF RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+vpd PD 0 0
+vlow LOW 0 0
+
+* a test current drawn out of SUM (as the sink array draws it)
+itest SUM 0 0
+
+xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC IBH IBD bias
+* every bit off: SUM carries the arrays' leakage, which belongs to the offset
+xdac AVDD 0 SUM LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW VBN VBP VCN VCP PD dac_core
+xtia AVDD 0 SUM VMID VDAC IBT PD tia
+
+.options method=gear reltol=1e-4 noopiter
+.control
+* vectors made before the first analysis stay visible after each destroy
+let v_zero = -1
+let v_high = -1
+let v_low = -1
+* offset with no test current, then the slope over 4 lsb either way (1 uA an lsb at the nominal
+* 9.375 kohm): the small-signal transresistance, so that a TIA that cannot reach the ends of the
+* range shows in the static levels and not in the model's gain
+op
+let v_zero = v(vdac)
+destroy
+alter itest dc=4u
+op
+let v_high = v(vdac)
+destroy
+alter itest dc=-4u
+op
+let v_low = v(vdac)
+destroy
+let tia_offset_mv = (v_zero - vmidc)*1e3
+let tia_resistance_ohm = (v_high - v_low)/8e-6
+echo "tia_offset_mv = $&tia_offset_mv"
+echo "tia_resistance_ohm = $&tia_resistance_ohm"
+.endc
+.end

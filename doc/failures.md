@@ -116,8 +116,11 @@ degrees of margin at the fast corner.
 
 **Output noise of 680 uV rms (tt), 615 (slow) and 764 (fast) from 1 kHz to 1 GHz (hold_buffer,
 .noise estimate).** The folded cascode's thermal noise at these currents is spread over the loop's
-bandwidth of about 30 MHz. Open: the comparator's own bandwidth limits what reaches the latch, but the
-figure is not yet referred that way, and the buffer's noise is not yet lowered.
+bandwidth of about 30 MHz. Referred through the comparator (benches/decision.sp: both buffers and
+the comparator, .noise at the latch inputs over the gain from the DAC side), the decision path
+had 0.53 mV rms at tt against the comparator's budget of 0.47 mV: the preamp's 100 fF loads let
+most of the buffers' band through. Fix: 200 fF loads halve the preamp's band; the path has 0.44 mV
+at tt, and the decision takes 9.2 ns at slow against 20 ns (comparator bench).
 
 ## DAC core layout
 

@@ -46,6 +46,10 @@ bench at one corner:
 | no comparator on VDAC in the static bench (no DC load) | dac_static, tt, dc sweep | 150 s | 104 s | yes |
 | 20 ns instead of 5 ns print step (largest time step) | channel, one frame, tt level 3 | 596 s | stopped with 'timestep too small' at 8.3 us | no |
 | `itl1=1000`, `gminsteps=3` | dac_static, tt | 97 s | no quicker (plain Newton still failed) | no |
+| the controller as its synthesised gate-level netlist on the kit's cell models in Icarus, coupled by d_cosim, in place of its 1,626 transistors (channel, conversion, powerdown) | channel, two frames, tt level 3 | 564 s | 152 s, the same codes (30, 30), 127.47 uW, the same first DV | yes |
+| the same | conversion transient, slow level 2 and fast level 5 | 329 and 337 s | 82 and 94 s, the same codes, trims and first DV | yes |
+| the same | powerdown, fast | 42 s | 7.9 s, 70.19 nA | yes |
+| `set xtrtol=7` (ngspice tightens the truncation tolerance to 1 once an XSPICE device is in) | channel, first 6.4 us, tt level 3 | 60 s | 40 s, VH at the latches moved by 0.1 mV | no |
 
 What is left is set by the rows: 18 trimmed conversions (six levels at three corners), six
 two-frame channel runs and 40 mismatch seeds of the static transfer. A quicker whole channel needs
