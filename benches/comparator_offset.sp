@@ -11,6 +11,10 @@ vdvdd dvdd 0 {vdd}
 iref mirror 0 {ibias_ref}
 xmr mirror mirror bench bench sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmo ibias mirror bench bench sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the reference's wiring and decoupling: without it the mirror's gate, a diode fed by an ideal source,
+* stopped 2 of 40 seeds with 'timestep too small' at the trial latch edge, when the comparator's
+* bias pin kicks it through xmo's drain capacitance
+cmirror mirror bench 200f
 
 * inputs: INP through 10 kohm onto the 0.5 pF hold capacitor, INN from a low-impedance amplifier
 * the preset latch sits at -50 mV, far beyond any offset, and the trial level follows at 696 ns

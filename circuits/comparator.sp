@@ -17,15 +17,15 @@ XMP3 cascode PD AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XMP4 bias_p pd_b switched AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * preamp, nmos pair
-XM1 pre_n INP tail_n AVSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, 1 uA/um: gm/id about 24 in weak inversion (table, l=0.25u), small gate load on the hold node
-XM2 pre_p INN tail_n AVSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1 pre_n INP tail_n AVSS sg13_lv_nmos w=6u l=0.9u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 uA at the w/l of 2u/0.3u (weak inversion, gm/id about 24); nine times its area: the pair alone gave 7.1 mV of offset sigma at 2u/0.3u, and the buffers drive its gate
+XM2 pre_p INN tail_n AVSS sg13_lv_nmos w=6u l=0.9u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM3 tail_n IBIAS AVSS AVSS sg13_lv_nmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 4 uA
 
 * preamp, pmos pair folded into the same loads
-XM4 fold_n INP tail_p tail_p sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA, 0.5 uA/um: gm/id about 21 (table, l=0.25u); body on source keeps vsg low at the top of the range
-XM5 fold_p INN tail_p tail_p sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM4 fold_n INP tail_p tail_p sg13_lv_pmos w=12u l=0.9u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 2 uA at the w/l of 4u/0.3u (gm/id about 21), nine times its area against offset; body on source keeps vsg low at the top of the range
+XM5 fold_p INN tail_p tail_p sg13_lv_pmos w=12u l=0.9u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XM6 tail_p bias_p switched AVDD sg13_lv_pmos w=6.4u l=1u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 4 uA
-XM7 fold_n IBIAS AVSS AVSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 3 uA, 1 uA above half the pmos tail
+XM7 fold_n IBIAS AVSS AVSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 3 uA, 1 uA above half the pmos tail; the length of the diode XMB0, so the ratio holds
 XM8 fold_p IBIAS AVSS AVSS sg13_lv_nmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XM9 pre_n cascode fold_n AVSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ folding cascode; l=0.5u keeps its output resistance well above the 55 kohm load
 XM10 pre_p cascode fold_p AVSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -39,9 +39,9 @@ cw_pre_n pre_n AVSS 2f $ wire estimate
 cw_pre_p pre_p AVSS 2f $ wire estimate
 
 * followers
-XM11 switched pre_p follow_p AVSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow: large vgs sets the latch pair's vsg
-XM12 switched pre_n follow_n AVSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM13 follow_p IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.25 uA
+XM11 switched pre_p follow_p AVSS sg13_lv_nmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ narrow: large vgs sets the latch pair's vsg; four times the area of 0.3u/2u, since its vgs mismatch reaches the latch undivided
+XM12 switched pre_n follow_n AVSS sg13_lv_nmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XM13 follow_p IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.25 uA; the length of the diode XMB0, so the ratio holds
 XM14 follow_n IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XC3 follow_p AVSS cap_cmim w=5u l=5u $ 38 fF: limits the followers' noise band
 XC4 follow_n AVSS cap_cmim w=5u l=5u
@@ -50,8 +50,8 @@ cw_follow_n follow_n AVSS 1f $ wire estimate
 
 * latch
 XM15 latch_tail bias_p switched AVDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2.5 uA
-XM16 latch_p follow_n latch_tail latch_tail sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ latch input pair driven by the followers
-XM17 latch_n follow_p latch_tail latch_tail sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM16 latch_p follow_n latch_tail latch_tail sg13_lv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ latch input pair driven by the followers; four times the area of 2u/0.3u against offset
+XM17 latch_n follow_p latch_tail latch_tail sg13_lv_pmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM18 latch_p latch_n AVSS AVSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ lower gm than the input pair, so the reset noise counts less
 XM19 latch_n latch_p AVSS AVSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XM20 latch_p short latch_n AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while LAT is low

@@ -218,8 +218,8 @@ whole-channel decks at tt with the conversion bench's trims.
        68.4 nA at fast in 42 s instead of 16 minutes); each whole-channel run is released at the
        first clock edge; the whole-channel decks use KLU (14% quicker); the static bench skips the
        plain Newton attempt that never converges (13% quicker) and drops the comparator, a DC load
-       of nothing. Still open: a whole run took 55.8 minutes on 8 cores in the clean-clone CI run (``ci_time`` in
-       ``signoff/pending``).
+       of nothing. That left 49.7 minutes; with the controller co-simulated in the whole-channel
+       benches (M3) the clean-clone CI run of commit 2aa82ed took 24.1 minutes.
      - ``.ci/run`` prints its wall time and the benches' CPU minutes; ``doc/runtime.md`` records
        the split.
    * - F7

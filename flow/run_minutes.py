@@ -3,7 +3,7 @@
 
 Every run (a bench at one corner, level or mismatch sample) has a folder of its own under
 build/signoff/NAME/ and runs one ngspice thread at a time, so the time from its first file to its
-last is its run time, close to its CPU time. Prints one line per bench, the sum of its runs, the longest run and
+last is its run time, close to its CPU time; a file copied in with an older time does not count. Prints one line per bench, the sum of its runs, the longest run and
 the number of runs, then the total.
 """
 
@@ -20,8 +20,13 @@ def run_folders(root):
 
 
 def run_seconds(folder):
-    times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
-    return max(times) - min(times)
+    """From the run's command file, written as it starts, to its last file. Files copied into the
+    folder keep their own older times (the controller's compiled netlist, from the build), so the
+    start is the command file's time where there is one."""
+    times = {path.name: path.stat().st_mtime for path in folder.iterdir() if path.is_file()}
+    starts = [stamp for name, stamp in times.items() if name.endswith(".log.cmd")]
+    start = min(starts) if starts else min(times.values())
+    return max(times.values()) - start
 
 
 def bench_of(folder, root):

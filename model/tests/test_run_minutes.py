@@ -10,7 +10,7 @@ SCRIPT = Path(__file__).resolve().parents[2] / "flow" / "run_minutes.py"
 
 def make_run(folder, start, seconds, log="run.log"):
     folder.mkdir(parents=True)
-    for name, stamp in (("run.sp", start), (log, start + seconds)):
+    for name, stamp in (("run.sp", start), (log + ".cmd", start), (log, start + seconds)):
         path = folder / name
         path.write_text("*\n")
         os.utime(path, (stamp, stamp))
@@ -35,6 +35,18 @@ def test_sums_runs_per_bench(tmp_path):
     assert rows["all"] == ["28.0", "15.0", "4"]
     # the costliest bench comes first
     assert completed.stdout.splitlines()[1].startswith("channel")
+
+
+def test_a_file_copied_in_with_an_older_time_does_not_count(tmp_path):
+    folder = tmp_path / "spec" / "channel" / "tt_level_1"
+    make_run(folder, 1000.0, 180.0)
+    copied = folder / "cosim1234"
+    copied.write_text("compiled netlist\n")
+    os.utime(copied, (300.0, 300.0))
+    completed = run(tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    rows = {line.split()[0]: line.split()[1:] for line in completed.stdout.splitlines()[1:]}
+    assert rows["channel"] == ["3.0", "3.0", "1"]
 
 
 def test_a_folder_without_runs_fails(tmp_path):

@@ -118,9 +118,12 @@ static transfer at codes 0, 31, 32 and 63. The trims of the runs above are in th
 shortest bench at the crossings of the specification's ranges (`doc/crossings.md`), `make
 comparator-offset` the comparator's offset over 40 mismatch seeds (`doc/comparator_offset.md`),
 `make layout` draws the DAC core into `build/layout/dac_core.gds` and `make layout-png` writes
-`doc/dac_core.png` from it. The project needs ngspice, Yosys (with `read_slang`),
-Icarus Verilog, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-NumPy, pytest and gdstk, and
+`doc/dac_core.png` from it, `make flow` takes the controller through the kit's stock OpenROAD flow
+and `make flow-png` writes `doc/sar_ctrl.png`, and `make records` runs the model's full linearity,
+long spectra and trims at each corner with the datasheet's plots (`doc/records.md`). The project
+needs ngspice (with its Icarus link for d_cosim), Yosys (with `read_slang`), Icarus Verilog,
+KLayout, Magic, Netgen, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME`, the
+IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest, gdstk and matplotlib, and
 `signoff`, the sign-off tool on PATH. Only a run of `signoff` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. `.ci/run`
 installs the packages, runs the tests, builds the controller and the DAC core's GDS and runs
@@ -134,10 +137,10 @@ DRC, LVS and extraction).
 | `circuits/` | one SPICE subcircuit a block, and `delsar.sp`, the top |
 | `rtl/` | the SAR controller in SystemVerilog |
 | `benches/` | ngspice decks, and the controller's Icarus benches in `benches/logic/` |
-| `model/` | gm/ID sweeps, the DNL, INL and settling extractors, the trim and the converter model, with tests |
+| `model/` | gm/ID sweeps, the DNL, INL and settling extractors, the trim, the converter model and its bench, with tests |
 | `layout/` | the DAC core's layout script (gdstk), its picture and its own static bench |
 | `crossings/` | the configuration of the crossing corners, outside CI |
-| `flow/` | synthesis of the controller onto sg13g2_stdcell and its SPICE netlist, the crossings and offset runs, run minutes |
+| `flow/` | synthesis of the controller onto sg13g2_stdcell, its SPICE netlist and its co-simulated netlist, its OpenROAD flow and corner timing, the crossings, offset and records runs, run minutes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | design review, design failures, run times, crossings, comparator offset, layout, gm/ID tables |
+| `doc/` | the datasheet, design review, design failures, run times, records, crossings, comparator offset, layout, gm/ID tables |

@@ -143,3 +143,18 @@ holds the clock still; the same 68.4 nA at fast came out in 42 s.
 **A coarser time step stopped a whole-channel run.** Raising the bench's print step, and with it the
 largest time step, from 5 ns to 20 ns let a tt conversion stop with 'timestep too small' at 8.3 us,
 at node rs. The step stays 5 ns.
+
+## Comparator offset over mismatch
+
+**Offset sigma of 7.7 mV (0.82 LSB) at 0.9 V over 40 seeds at tt, worst 20.7 mV (make
+comparator-offset).** The NMOS input pair at 2u/0.3u alone gave 7.1 mV, and the followers and the
+latch pair, referred through the preamp's gain of 4, most of the rest. Fix: the input pairs at nine
+times their area at the same w/l, the followers and the latch pair at four times: 3.8 mV at 0.9 V,
+worst 10.8 mV. Sinks drawn at four times their diode's length lost their mirror ratio and drew 3.3 uA
+more; they stay at the diode's length. Two seeds had stopped with 'timestep too small' at the
+bench's mirror node, a diode fed by an ideal source and kicked through a drain capacitance at the
+latch edge; 200 fF on it (its wiring and decoupling) let every seed run.
+The larger input pairs load each input buffer more: at fast its 150 mV step is 632 uV from its end
+100 ns after the step, against 72 uV before (hold_buffer bench), and the 300 mV step 1.45 mV. That
+is 0.07 and 0.15 LSB at 100 ns, with 290 ns left before the next latch; it stays so.
+

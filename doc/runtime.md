@@ -13,27 +13,38 @@ cost follows the number of transistors and of time points, and the solver matter
 | `signoff run signoff/delsar.toml -j 8`, working tree before commit | 60.4 min (spec 3,403 s, faults 219 s) | 294 min | extracted DAC core; two crossing runs shared the 8 cores; the six slow conversions stopped at their first operating point after their trims, so about 70 CPU-minutes of them are missing |
 | `.ci/run` on a clean clone, commit 673583c, empty HOME | 57.8 min in all; `signoff run signoff/delsar.toml` 55.8 min (spec 3,175 s, faults 175 s), `signoff/dac_core.toml` 1.3 min | 382 min for delsar (22,891 s user, 54 s system) | extracted DAC core; nothing else ran on the machine except a crossings run on two cores in its first 25 minutes; no simulator stop |
 | `.ci/run` on a clean clone, commit 7e81e72 (documents after 673583c), empty HOME, alone on the machine | 49.7 min in all; `signoff run signoff/delsar.toml` 48.5 min (spec 2,723 s, faults 185 s), `signoff/dac_core.toml` 0.9 min | 353 min for delsar (21,156 s user, 49 s system) | the same rows met; SIGNOFF OPEN and SIGNOFF PASS |
+| `.ci/run` on a clean clone, commit 2aa82ed, empty HOME, alone on the machine | 24.1 min in all; `signoff run signoff/delsar.toml` 23.3 min (spec 1,048 s, faults 347 s) | 136 min for delsar (8,135 s user, 43 s system) | the controller co-simulated in the whole-channel benches; the model and flow benches and a fourth fault added; SIGNOFF PASS on both configurations |
 
-Run minutes of each bench in the CI run (`python3 flow/run_minutes.py build/signoff/delsar`, which
-`.ci/run` prints; each run is one ngspice thread, so its time is close to its CPU time):
+Run minutes of each bench (`python3 flow/run_minutes.py build/signoff/delsar`, which `.ci/run`
+prints; each run is one ngspice thread, so its time is close to its CPU time), in the CI run of
+7e81e72 with the controller's transistors, and in that of 2aa82ed with the controller
+co-simulated:
 
-| bench | run minutes | longest run | runs |
-|---|---|---|---|
-| conversion | 203.1 | 13.4 | 18 (six levels at three corners, each with its four static trims) |
-| dac_static | 104.5 | 3.0 | 46 (three corners, 40 mismatch seeds, three reruns under the layout fault) |
-| channel | 98.5 | 16.6 | 6 (two frames each) |
-| dac_settling | 4.3 | 1.5 | 3 |
-| faults | 3.8 | 2.9 | 3 |
-| tia_loop | 2.7 | 0.5 | 6 (three under the Miller capacitor fault) |
-| powerdown | 0.7 | 0.7 | 1 |
-| all | 417.6 | 16.6 | 85 |
+| bench | 7e81e72: run minutes | longest | runs | 2aa82ed: run minutes | longest | runs |
+|---|---|---|---|---|---|---|
+| conversion | 203.1 | 13.4 | 18 (six levels at three corners, each with its four static trims) | 43.7 | 2.6 | 18 |
+| dac_static | 104.5 | 3.0 | 46 (three corners, 40 mismatch seeds, three reruns under the layout fault) | 48.1 | 1.3 | 46 |
+| channel | 98.5 | 16.6 | 6 (two frames each) | 19.2 | 3.3 | 6 |
+| model | | | | 19.2 | 3.6 | 6 (three corners, three reruns under the model fault) |
+| faults (the fault runs' own folders) | 3.8 | 2.9 | 3 | 8.1 | 5.8 | 4 |
+| dac_settling | 4.3 | 1.5 | 3 | 2.4 | 0.8 | 3 |
+| tia_loop | 2.7 | 0.5 | 6 (three under the Miller capacitor fault) | 1.8 | 0.3 | 6 |
+| flow | | | | 1.5 | 1.5 | 1 |
+| powerdown | 0.7 | 0.7 | 1 | 0.1 | 0.1 | 1 |
+| logic | | | | 0.1 | 0.0 | 2 |
+| all | 417.6 | 16.6 | 85 | 144.1 | 5.8 | 93 |
+
+The 2aa82ed column is from `flow/run_minutes.py` as mended after that run: the copy of the
+controller's compiled netlist in each whole-channel run folder keeps its build time, so the script
+as it ran in CI counted channel at 90.0 and powerdown at 12.9 minutes; it now starts each run at
+its command file.
 
 `.ci/run` prints the same table after each `signoff run`, with the wall, user and system time of
 the run and the wall time of the whole job.
 
 ## What was tried to bring CI to 30 minutes
 
-CI aims at 30 minutes on 8 cores; a whole run takes about twice that. What was tried, each on one
+CI aims at 30 minutes on 8 cores; a whole run took about twice that before the last attempt below. What was tried, each on one
 bench at one corner:
 
 | attempt | bench, corner | before | after | kept |
@@ -51,6 +62,7 @@ bench at one corner:
 | the same | powerdown, fast | 42 s | 7.9 s, 70.19 nA | yes |
 | `set xtrtol=7` (ngspice tightens the truncation tolerance to 1 once an XSPICE device is in) | channel, first 6.4 us, tt level 3 | 60 s | 40 s, VH at the latches moved by 0.1 mV | no |
 
-What is left is set by the rows: 18 trimmed conversions (six levels at three corners), six
-two-frame channel runs and 40 mismatch seeds of the static transfer. A quicker whole channel needs
-fewer transistors in the controller or fewer time points, and a larger time step is what stopped.
+With the controller co-simulated, a whole CI run took 24.1 minutes on 8 cores (commit 2aa82ed),
+within the 30 that CI aims at. What is left is set by the rows: the 40 mismatch seeds and three
+corners of the static transfer, 18 trimmed conversions, six two-frame channel runs, the model
+bench at three corners and the reruns under the four faults.
