@@ -166,7 +166,7 @@ whole-channel decks at tt with the conversion bench's trims.
        Recording Microsystem With Implantable Data Compression Circuitry" (Section IV-B) has one.
        The hold capacitor now sees only the buffer's input pair, which stays balanced.
      - ``channel`` and ``conversion`` print ``hold_disturbance_lsb``, the largest change of VH from
-       the sign latch to any later latch (at most 0.0026 LSB over six levels at every corner, against 0.55 LSB at level 2, tt, before the buffers). The ``hold_buffer`` bench and the
+       the sign latch to any later latch (at most 0.0032, 0.0026 and 0.0055 LSB over six levels at tt, slow and fast, against 0.55 LSB at level 2, tt, before the buffers). The ``hold_buffer`` bench and the
        comparator bench hold a 0.5 pF capacitor through the buffer while INN steps by the DAC's
        steps.
    * - F2

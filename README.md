@@ -34,49 +34,44 @@ DAC's output, so that the hold capacitor never supplies the comparator's gate ch
 
 ## Results
 
-Figures from `signoff run signoff/delsar.toml` at the corners that each row names: tt (1.2 V,
-27 C), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives). Every
-analog block is transistors and the controller its synthesised netlist of kit cells. The DAC core
-is the drawn layout, extracted by Magic (capacitance only); every other block is its schematic.
-"extracted" below means a bench with the extracted DAC core in it. No figure comes from the model,
-which is not built yet. The figures come from the `.ci/run` of commit 673583c on a clean clone
-with an empty HOME (exit 0, 57.8 minutes on 8 cores, SIGNOFF OPEN with every failing item in
-`signoff/pending`; `signoff run signoff/dac_core.toml` ended SIGNOFF PASS). No simulator stop
-occurred in any of its runs.
+Figures from the `.ci/run` of commit f3c2f24 on a clean clone with an empty HOME (exit 0, 19.5
+minutes on 8 cores): `signoff run signoff/delsar.toml` and `signoff run signoff/dac_core.toml` both
+ended SIGNOFF PASS, all four planted faults caught. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V,
+0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives). Every analog block is transistors;
+the DAC core is the drawn layout, extracted by Magic (capacitance only), and every other block its
+schematic ("extracted" below). In the whole-channel benches the controller acts as its synthesised
+gate-level netlist on the kit's cell models, in Icarus through d_cosim; its transistors are not
+simulated there. "model" is the Python model with block parameters that the model bench simulates
+at the same corner. The full table, with each run, is in the [datasheet](doc/datasheet.md).
 
 | row | limit | tt | slow | fast | view |
 |---|---|---|---|---|---|
 | dnl (static, 64 levels) | at most 0.6 LSB | 0.016 | 0.013 | 0.028 | extracted |
-| dnl_mismatch (40 seeds, share with DNL at most 0.8 LSB) | at least 0.95 | 1 (40 of 40; median 0.17, 95th percentile 0.41, worst 0.46 LSB) | | | extracted |
-| conversion, trimmed, six levels | at most 1 LSB | 0 | 0 | 0 | extracted |
+| dnl_mismatch (40 seeds, share with DNL at most 0.8 LSB) | at least 0.95 | 1 (40 of 40) | | | extracted |
+| conversion, trimmed, six levels | at most 1 LSB | 0 | 0 | 1 (level 4) | extracted |
 | settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.027 | 0.031 | 0.102 | extracted |
 | wakeup, first DV after release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted |
-| active_power, six levels | at most 300 uW | 125 to 148 | | | extracted |
+| active_power, six levels | at most 300 uW | 126 to 148 | | | extracted |
 | pd_current, AVDD plus IREF pin | at most 200 nA | | | 70.2 | extracted |
-| function_typical, untrimmed, six levels | at most 1 LSB | 0 | | | extracted |
+| function_typical, untrimmed, six levels, two frames | at most 1 LSB | 0 | | | extracted |
 | tia_phase_margin | at least 60 deg | 88.3 | 89.8 | 86.5 | extracted |
-| logic_bench, logic_reset | 0 | 0, 0 | | | Icarus, RTL and netlist |
+| model_agreement (DNL, model against static levels) | at most 0.15 LSB | 0.017 | 0.016 | 0.019 | model, extracted |
+| model_codes (slow ramp, trimmed) | 0 | 0 | 0 | 0 | model |
+| logic_bench, logic_reset | 0 | 0, 0 | | | Icarus |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0 violations; 0.507 ns slow, 0.093 ns fast | | | routed controller |
 | inl (stretch) | at most 0.5 LSB | 0.11 | 0.05 | 0.37 | extracted |
-| model_agreement, model_codes, sndr, flow rows | | not built | | | |
+| sndr (stretch) | at least 35 dB | 36.6 | 36.5 | 36.3 | model |
 
-Printed figures without a row:
-
-| figure | tt | slow | fast | view |
-|---|---|---|---|---|
-| hold_disturbance_lsb, largest change of VH from the sign latch to a later latch, six levels | 0.00009 to 0.0032 | 0.0007 to 0.0026 | 0.0004 to 0.0055 | extracted (channel at tt, conversion at every corner) |
-| codes of the six levels (ideal 1, 16, 30, 34, 49, 62) | 1, 16, 30, 34, 49, 62, both frames, untrimmed; the same trimmed | the same, trimmed | the same, trimmed | extracted |
-| IREF and VMID trims | 9.996 uA, 0.5997 V | 9.469 uA, 0.6003 V | 10.68 uA, 0.5974 V | extracted |
-| comparator offset over 38 mismatch seeds, sigma at 0.3, 0.6, 0.9 V | 4.2, 4.4, 7.7 mV | | | schematic, `make comparator-offset` |
-
-The hold disturbance was 0.55 LSB at level 2, tt, before the input buffers (the same channel
-bench). The comparator's offset over mismatch moves every transition, and the trim does not remove
-it (`doc/comparator_offset.md`); it stands open in `signoff/pending` with the input buffers'
-noise. The crossings of the specification's ranges are in `doc/crossings.md`, the drawn DAC core in
-`doc/layout.md`.
+Trimmed codes of the six levels (ideal 1, 16, 30, 34, 49, 62): the same at tt and slow; at fast
+level 4 gives 35. That input lies 0.2 LSB below the 34 to 35 transition, and the fast corner's
+static INL bow (0.37 LSB near mid-scale) leaves the trimmed levels there about 0.19 LSB off
+(`trimmed_level_error_lsb`); the same run with the comparator's earlier preamp loads also gave 35.
+The hold disturbance is at most 0.0032, 0.0026 and 0.0055 LSB at tt, slow and fast. The
+comparator's offset over mismatch (`doc/comparator_offset.md`) stands open in `signoff/pending`.
+The model's full linearity, long spectra and trims are in `doc/records.md`, the crossings in
+`doc/crossings.md`, the DAC core's layout in `doc/layout.md`.
 
 ![DAC core](doc/dac_core.png)
-
-Rows not yet met or not yet built stand in `signoff/pending`, which CI prints.
 
 ## Use
 

@@ -1,0 +1,214 @@
+# delsar datasheet
+
+delsar is a 6-bit, 160 kS/s successive-approximation ADC hard macro in IHP SG13G2 (sg13_lv devices,
+1.2 V) for an implantable neural-recording chip. It converts one single-ended, time-multiplexed
+input of 0.3 to 0.9 V (one LSB is 9.375 mV) from a 2.56 MHz clock, 16 cycles a conversion, and
+powers down between recording bursts with a defined wake-up.
+
+Its DAC is a power-gated bipolar current DAC. A PMOS source array and an NMOS sink array of
+half-LSB sub-units, biased by wide-swing cascode mirrors, are switched off rather than steered when a
+bit is zero, and feed a transimpedance amplifier (TIA) with an rppd feedback resistor. The first
+decision, against mid-rail with both arrays off, picks the sign; the chosen array then turns on a
+half unit and searches five binary bits, so the 64 levels sit at VMID plus or minus (k + 0.5) LSB.
+A bootstrapped NMOS sample-and-hold with a dummy switch holds the input on 0.5 pF; two alike
+unity-gain buffers carry the held input and the DAC's output to a track-and-latch comparator (a
+gain-of-4 preamp with complementary input pairs, source followers and a shorted cross-coupled
+latch). A SystemVerilog controller on sg13g2_stdcell runs the conversion.
+
+## Block diagram
+
+```
+            10 kOhm                 +---------------+       +----+
+  VIN ------/\/\/---------------->  | sample-and-   |  VH   | x1 | VHB  +------------+
+                                    | hold (boot-   |------>|buf |----->| comparator |-- CMP --+
+                                    | strapped NMOS)|       +----+  +-->| preamp x4, |         |
+                                    +-------^-------+       +----+  |   | latch, SR  |         |
+                                            | TRK     +---->| x1 |--+   +-----^------+         v
+  VMID -------------------+                 |         |     |buf | VDB       | LAT   +-----------------+
+                          v                 |         |     +----+           +-------|  SAR controller |--> D[5:0]
+                 +----------------+         |         | VDAC                         |  (sg13g2 cells) |--> DV
+                 |  TIA, rppd R   |---------+---------+                              +-----------------+
+                 +-------^--------+         |                                           |   |   ^   ^
+                        SUM                 +-------------------------------------------+   |   |   |
+                 +-------+--------+                     PEN[5:0] NEN[5:0]                    |   |  CLK
+                 | DAC core: P    |<---------------------------------------------------------+   |
+                 | and N arrays   |  (drawn and extracted)                                        PD
+                 +-------^--------+
+                         | mirror and cascode bias
+  IREF --------> +----------------+
+                 |  mirror bias   |  (PD opens the IREF pin)
+                 +----------------+
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| AVDD, AVSS | supply | analog supply, 1.08 to 1.32 V |
+| DVDD, DVSS | supply | controller supply, at the same voltage as AVDD |
+| VIN | input | multiplexed input, 0.3 to 0.9 V, from a source of up to 10 kOhm |
+| VMID | input | mid-rail reference, 0.6 V nominal, trimmed at each corner; no DC current |
+| IREF | input | reference current, 10 uA nominal, sunk by the macro, trimmed; opened in power-down |
+| CLK | input | 2.56 MHz clock, 50% duty |
+| PD | input | power-down, high to power down; asynchronous |
+| D[5:0] | output | code, offset binary (0 at 0.3 V, 63 at 0.9 V); loaded at R9 |
+| DV | output | data valid, high for one cycle from R9 |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply AVDD = DVDD | 1.08 to 1.32 V (1.2 V typical) |
+| temperature | 0 to 70 C |
+| input range | 0.3 to 0.9 V; inputs beyond it give code 0 or 63 |
+| input source | 10 kOhm, edges of 20 ns or slower |
+| clock | 2.56 MHz (16 cycles a conversion, 160 kS/s) |
+| IREF | 10 uA nominal, trimmed at each corner (9.5 to 10.7 uA in the runs below) |
+| VMID | 0.6 V nominal, trimmed at each corner (0.597 to 0.601 V in the runs below) |
+
+The corners of the sign-off runs are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs resistors,
+capacitors and HBTs) and fast (ff, 1.32 V, 70 C, bcs passives).
+
+## Timing
+
+A frame is 16 cycles; Rn and Fn are the rising and falling edges of cycle n. A decision is latched
+at one edge and captured half a period later; the DAC changes only at a capture edge, while the
+comparator tracks, and the next latch comes one full period after the change.
+
+```
+edge  R0  R1  R2  R3  R4  R5  R6  R7  R8  R9  R10 R11 R12 R13 R14 R15
+CLK   --__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__
+TRK   ____________________________________--------------------________
+LAT   ____--____--____--____--____--____--________________________--__
+DAC         |     |     |     |     |     |                         |
+DV    ____________________________________----________________________
+```
+
+| edge | action |
+|---|---|
+| R14 | TRK falls: the input is held (7/8 into the frame) |
+| R15 / F15 | latch the sign against VMID / capture it; the half unit and b4 of the chosen array turn on |
+| R1 / F1 | latch b4 (1.5 periods after its turn-on) / capture; b4 off if 0, b3 on |
+| F2 / R3 | latch b3 / capture; b3 off if 0, b2 on |
+| R4 / F4 | latch b2 / capture; b2 off if 0, b1 on |
+| F5 / R6 | latch b1 / capture; b1 off if 0, b0 on |
+| R7 / F7 | latch b0 / capture; b0 off if 0, the DAC at m + 0.5 |
+| F8 / R9 | latch the last decision r / capture; D loads 32 + s(m + r), DV high for a cycle, arrays off, TRK high |
+
+The code of the sample held at R14 comes at R9 of the next frame, 11 cycles later. The input may
+change at R0 of each frame.
+
+**Power-down.** PD clears the controller at once, even with the clock stopped, forces PEN, NEN,
+TRK, LAT, D and DV low, turns every bias off and opens the IREF pin, so a reference left on draws
+nothing. A conversion under way when PD rises gives no DV. After PD falls, the release passes two
+synchroniser flops; the first frame starts in track, holds 9 cycles after the release and gives its
+first DV 20 cycles after it (7.8 to 8.2 us, with the release's phase).
+
+**Multiplexer rule.** The frame restarts at every release of PD, so the external multiplexer must
+follow it: after each wake-up keep the first channel selected until 7 cycles after the first DV
+rises, then change channel every 16 cycles. Each change then falls at R0, and the first two codes of
+a burst both belong to the first channel.
+
+## Trim
+
+Offset and gain are trimmed by two settings, IREF for gain and VMID for offset; DNL and INL are
+untrimmed figures. The benches and the model trim at each corner from the static DAC transfer:
+
+1. Drive the DAC to levels 0 and 63 (each array at magnitude 31 with its half unit on) and read
+   VDAC; scale IREF by LSB / ((V63 - V0) / 63), which makes the mean step one LSB, since the
+   arrays' currents follow IREF. Repeat once: the TIA's bias follows IREF too.
+2. Read levels 0, 31, 32 and 63 and move VMID by the mean of their errors from their ideal places,
+   0.3 V + (c + 0.5) LSB; the levels follow VMID one for one.
+
+The conversion bench (`model/conversion.py`) runs these steps on the transistors, and the model
+(`model/converter.py`, `Converter.trimmed`) on its own levels. The macro has no test mode that drives
+the DAC from outside, so on a part the same two settings are found from the converter's own
+transitions: IREF sets the distance between the 0 to 1 and the 62 to 63 transitions to 61 LSB, and
+VMID centres them on 0.3 V + 0.5 LSB and 0.3 V + 62.5 LSB. That procedure was not simulated here.
+
+## Results
+
+Each row's figure at each corner, its view, and the run that made it. "extracted" means a bench with
+the drawn DAC core extracted by Magic (capacitance only) and every other analog block as its
+schematic, all on transistors; in the whole-channel rows the controller acts as its synthesised
+gate-level netlist in Icarus (d_cosim). "model" is `model/converter.py` with the block parameters
+that the model bench simulates at the same corner. Rows marked CI come from `.ci/run` of commit
+f3c2f24 on a clean clone (`signoff run signoff/delsar.toml`, SIGNOFF PASS, 19.5 minutes on 8
+cores); rows marked records from `make records` at commit f42ff80 (`doc/records.md`); rows marked
+offset from `make comparator-offset` at commit f42ff80's comparator (`doc/comparator_offset.md`).
+
+| figure | limit | tt | slow | fast | view | run |
+|---|---|---|---|---|---|---|
+| DNL, 64 static levels | at most 0.6 LSB | 0.016 | 0.013 | 0.028 | extracted | CI |
+| DNL over 40 mismatch seeds, share at most 0.8 LSB | at least 0.95 | 1 (40 of 40) | | | extracted | CI |
+| INL, 64 static levels (stretch) | at most 0.5 LSB | 0.11 | 0.05 | 0.37 | extracted | CI |
+| trimmed conversion, six levels, worst error | at most 1 LSB | 0 | 0 | 1 (level 4: 35 for 34) | extracted | CI |
+| untrimmed conversion, six levels, two frames | at most 1 LSB | 0 | | | extracted | CI |
+| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.027 | 0.031 | 0.102 | extracted | CI |
+| first DV after power-down release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted | CI |
+| wake-up of the DAC and TIA to 0.25 LSB | (3 us budget) | 1.48 us | 1.88 us | 1.84 us | extracted | records |
+| active power, analog supply, six levels | at most 300 uW | 126 to 148 | | | extracted | CI |
+| power-down current, AVDD plus IREF pin | at most 200 nA | 3.5 | 1.0 | 70.2 | extracted | records (fast also CI) |
+| TIA phase margin | at least 60 deg | 88.3 | 89.8 | 86.5 | extracted | CI |
+| hold disturbance, six levels | (0.1 LSB budget) | 0.0032 LSB | 0.0026 LSB | 0.0055 LSB | extracted | CI |
+| model DNL against the static levels | at most 0.15 LSB | 0.017 | 0.016 | 0.019 | model, extracted | CI |
+| missing and non-monotonic codes, slow ramp, trimmed | 0 | 0 | 0 | 0 | model | CI |
+| SNDR, 1 kHz at -1 dBFS, 8192 points (stretch) | at least 35 dB | 36.6 | 36.5 | 36.3 | model | CI |
+| SNDR, 65,536 points / ENOB | | 36.6 dB / 5.78 | 36.5 dB / 5.77 | 36.3 dB / 5.73 | model | records |
+| input-referred noise (.noise estimate) | | 434 uV | 494 uV | 509 uV | model | records |
+| IREF and VMID trims | | 9.996 uA, 0.5997 V | 9.469 uA, 0.6003 V | 10.68 uA, 0.5974 V | extracted | CI |
+| comparator offset over 40 mismatch seeds, sigma at 0.3 / 0.6 / 0.9 V | (none) | 2.4 / 2.3 / 3.8 mV | | | schematic | offset |
+| controller self-checking bench and reset test | 0 | 0, 0 | | | Icarus, RTL | CI |
+| controller routed: violations; worst slack with 5% derate | 0; at least 0 ns | 0; 0.507 ns slow library, 0.093 ns fast library | | | routed block | CI |
+
+The fast corner's level 4 lies 0.2 LSB below the 34 to 35 transition; the static INL bow at fast
+(0.37 LSB near mid-scale) leaves the trimmed levels there about 0.19 LSB off, and the code comes
+out one high, within the row. Planted faults, each caught in the CI run: a late b4 latch window in
+the RTL (logic bench, 6,516 misses), the TIA's Miller capacitor at a quarter (phase margin 52.8 deg
+at fast), one b4 sub-unit of each array on the b3 gate line in the layout (DNL 1 LSB) and the TIA's
+output source drawn for its rest current (model agreement 0.55 LSB at slow).
+
+## Curves
+
+Each plot is written by `make records` (`flow/records.py`) from the runs that `doc/records.md`
+names, with the commit and the date; the layouts by `make layout-png` and `make flow-png`.
+
+**Static DNL and INL** of the 64 levels at each corner: the extracted DAC core with the TIA (solid)
+and the model from per-bit currents (dashed), untrimmed.
+
+![static DNL and INL](plots/static_linearity.png)
+
+**Settling** of the half unit and b4 turning on, each array at each corner, extracted DAC core, in
+LSB from the static level with the same bits on; the row reads the largest error from 300 ns to the
+next latch.
+
+![b4 settling](plots/settling.png)
+
+**Wake-up**: VDAC after the release of power-down, with the half unit and b4 of the sink array on,
+each corner (bias, extracted DAC core, TIA, buffer and comparator on transistors).
+
+![wake-up](plots/wakeup.png)
+
+**Power-down current**, AVDD plus the IREF pin with the reference left on, each corner.
+
+![power-down current](plots/pd_current.png)
+
+**Spectrum** of a coherent 1 kHz sine at -1 dBFS, 65,536 points, from the model at tt with its
+block parameters, trim and noise estimates.
+
+![spectrum](plots/spectrum.png)
+
+**Layout** of the DAC core (the drawn GDS, `layout/dac_core.py`) and of the routed controller (the
+kit's stock OpenROAD flow, `flow/run_flow.sh`).
+
+![DAC core](dac_core.png)
+
+![controller](sar_ctrl.png)
+
+## Open items
+
+What is not met stands in `signoff/pending`, which CI prints:
+
+```
+comparator_offset            open: the comparator's offset over mismatch at tt (make comparator-offset, 40 of 40 seeds ran) has a sigma of 2.3 mV (0.24 LSB) at 0.6 V and 3.8 mV (0.40 LSB) at 0.9 V, worst 10.8 mV (1.15 LSB), after two recorded attempts that enlarged the input pairs, followers and latch pair (doc/comparator_offset.md); no row of the specification limits it, the static trim does not remove it, and the input buffers' own offset over mismatch is not measured yet
+```
