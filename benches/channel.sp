@@ -1,13 +1,18 @@
 whole channel from power-down release: conversions of one level, untrimmed unless iref and vmid are set
 .param frames=2
-.param iref=10u
-.param lsb={0.6/64}
+* span selects the input range: 0.6 V (0.3 to 0.9 V) or 0.3 V (0.45 to 0.75 V); IREF follows it
+.param span=0.6
+.param iref={10u*span/0.6}
+.param lsb={span/64}
+.param bottom={0.6 - span/2}
 .param period=390.625n tc0=100n
-* levels: codes 1 and 62 near the ends, 2.3 lsb each side of mid-rail,
-* a quarter lsb above the b4 transition of each array
-.param vlevel={level==1 ? 0.3+1*lsb : level==2 ? 0.6-16.25*lsb : level==3 ? 0.6-2.3*lsb :
-+ level==4 ? 0.6+2.3*lsb : level==5 ? 0.6+16.75*lsb : 0.3+62*lsb}
-.param vfar={vlevel < 0.6 ? 0.9 : 0.3}
+* levels: codes 1 and 62 near the ends, 2.3 lsb each side of mid-rail, a quarter lsb above (2, 5)
+* and below (7, 8) the b4 transition of each array; the trimmed conversion places 2, 5, 7 and 8 on
+* the b4 levels that its static transfer measures
+.param vlevel={level==1 ? bottom+1*lsb : level==2 ? 0.6-16.25*lsb : level==3 ? 0.6-2.3*lsb :
++ level==4 ? 0.6+2.3*lsb : level==5 ? 0.6+16.75*lsb : level==6 ? bottom+62*lsb :
++ level==7 ? 0.6-16.75*lsb : 0.6+16.25*lsb}
+.param vfar={vlevel < 0.6 ? 0.6 + span/2 : 0.6 - span/2}
 * release a quarter period before rising edge 1, the first after the clock starts (edge 0 at
 * tc0): the run starts from the power-down operating point, so nothing before it needs simulating;
 * the first hold is nine edges later
@@ -22,6 +27,8 @@ whole channel from power-down release: conversions of one level, untrimmed unles
 .csparam vddc={vdd}
 .csparam periodc={period}
 .csparam vlevelc={vlevel}
+.csparam lsbc={lsb}
+.csparam bottomc={bottom}
 .csparam thold1c={t_hold1}
 .csparam thold2c={t_hold2}
 .csparam tstopc={t_stop}
@@ -86,12 +93,14 @@ xlv LV DV DVDD 0 sg13g2_inv_1
 * rshunt: at the slow corner (cold, 1.08 V) the power-down operating point that starts the run,
 * with the buffers' cores cut off by their headers, failed every gmin and source stepping; 1 Tohm
 * from each node gives the floating nodes a value (on the 0.5 pF hold node a time constant of 0.5 s)
-.options method=gear reltol=1e-4 klu rshunt=1e12
+* xtrtol: ngspice cuts the truncation tolerance from 7 to 1 once an XSPICE device is in; 7 is what
+* every block bench runs with, and a conversion then takes a third less time with the same code
+.options method=gear reltol=1e-4 klu rshunt=1e12 xtrtol=7
 .control
 save v(dv) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(trk) v(lat) v(xdut.vh) i(vdd)
 tran 5n $&tstopc
 let half = vddc/2
-let lsbv = 0.6/64
+let lsbv = lsbc
 
 * a failed measure keeps its old value, so every one starts from an impossible value
 let t_trk1 = -1
@@ -120,7 +129,7 @@ if t_dv1 < 0 or (framesc = 2 and t_dv2 < 0)
   quit 1
 end
 
-let ideal = floor((vlevelc - 0.3)/lsbv + 0.5)
+let ideal = min(max(floor((vlevelc - bottomc)/lsbv + 0.5), 0), 63)
 let worst = 0
 let which = 1
 while which <= framesc

@@ -1,6 +1,9 @@
 comparator: decision time, offset, kickback, noise, supply and power-down current
 
-.param ibias_ref=2.5u
+* span selects the input range, 0.6 or 0.3 V; the bias block's currents follow IREF with it
+.param span=0.6
+.param ibias_ref={2.5u*span/0.6}
+.csparam lsbc={span/64}
 .options method=gear reltol=1e-4
 
 * supplies: the comparator's own AVDD is metered alone
@@ -165,7 +168,7 @@ let kickback_mv = worst*1e3
 echo "kickback_mv = $&kickback_mv"
 
 * hold disturbance: the held node behind its buffer at latches 13 to 17 against latch 12
-let lsb = 0.6/64
+let lsb = lsbc
 let tk = tstart + 12*tcycle
 let first = -10
 meas tran first find v(held) at=$&tk

@@ -1,6 +1,8 @@
 dac static transfer: 64 levels of bias, dac core and tia
-.param iref=10u
-* sparse=1 visits the four levels that the trim needs (0, 31, 32, 63) and skips the rest
+.param span=0.6
+.param iref={10u*span/0.6}
+* sparse=1 visits the four levels that the trim needs (0, 31, 32, 63) and each array's b4 level
+* (15, 48), and skips the rest
 .param sparse=0
 .csparam vddc={vdd}
 .csparam sparsec={sparse}
@@ -71,11 +73,19 @@ while j < 64
   echo $&j $&level >> levels.txt
   destroy
   let j = j + 1
-  if sparsec = 1 and j = 1
-    let j = 31
-  end
-  if sparsec = 1 and j = 33
-    let j = 63
+  if sparsec = 1
+    if j = 1
+      let j = 15
+    end
+    if j = 16
+      let j = 31
+    end
+    if j = 33
+      let j = 48
+    end
+    if j = 49
+      let j = 63
+    end
   end
 end
 .endc

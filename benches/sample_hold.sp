@@ -2,6 +2,9 @@ sample and hold: tracking, pedestal, droop and input feedthrough over six frames
 .param tc=390.625n tf={16*tc}
 .param r9={9*tc} r14={14*tc}
 .param t_release=4u
+* span selects the input range, 0.6 or 0.3 V, and so the lsb of the figures
+.param span=0.6
+.csparam lsbc={span/64}
 .param t_stop={7*tf + r9}
 .csparam vddc={vdd}
 .csparam tcc={tc}
@@ -54,7 +57,7 @@ cw_vh VH 0 20f
 .control
 save v(vh) v(src) v(trk) i(vdd)
 tran 1n $&tstopc 0 2n
-let lsb = 0.6/64
+let lsb = lsbc
 let half = vddc/2
 
 * a failed measure keeps its old value, so each starts from an impossible -1

@@ -11,52 +11,69 @@ from pathlib import Path
 
 CONFIG = "crossings/crossings.toml"
 LIMITS = "signoff/delsar.limits.toml"
-LSB_MV = 0.6 / 64 * 1e3
+PROJECT = "signoff/delsar.toml"
+MAIN_SPAN = 0.6
+SECOND_SPAN = 0.3
 
 BLOCK_BENCHES = ["dac_static", "dac_settling", "tia_loop", "comparator", "sample_hold"]
 OPTIONAL_BENCHES = {"hold_buffer": "benches/hold_buffer.sp"}
 
-# name, conditions, signoff sim arguments, benches (None: every block bench)
+# name, conditions, signoff sim arguments, benches (None: every block bench), input span
 CROSSINGS = [
-    ("ss_cold", "ss, 1.08 V, 0 C, typical passives", ["--corner", "ss_cold"], None),
-    ("ff_hot_low", "ff, 1.08 V, 70 C, bcs passives", ["--corner", "ff_hot_low"], None),
-    ("ss_bcs", "ss, bcs resistors and capacitors, 1.2 V, 27 C", ["--corner", "ss_bcs"], None),
-    ("ff_wcs", "ff, wcs resistors and capacitors, 1.2 V, 27 C", ["--corner", "ff_wcs"], None),
+    ("ss_cold", "ss, 1.08 V, 0 C, typical passives", ["--corner", "ss_cold"], None, MAIN_SPAN),
+    ("ff_hot_low", "ff, 1.08 V, 70 C, bcs passives", ["--corner", "ff_hot_low"], None,
+     MAIN_SPAN),
+    ("ss_bcs", "ss, bcs resistors and capacitors, 1.2 V, 27 C", ["--corner", "ss_bcs"], None,
+     MAIN_SPAN),
+    ("ff_wcs", "ff, wcs resistors and capacitors, 1.2 V, 27 C", ["--corner", "ff_wcs"], None,
+     MAIN_SPAN),
     ("tt_half_iref", "tt, IREF 5 uA", ["--corner", "tt", "--at", "iref=5u"],
-     ["dac_settling", "tia_loop"]),
+     ["dac_settling", "tia_loop"], MAIN_SPAN),
+    ("ss_cold_second", "second range (span 0.3 V, IREF 5 uA): ss, 1.08 V, 0 C, typical passives",
+     ["--corner", "ss_cold", "--at", "span=0.3"], None, SECOND_SPAN),
+    ("ff_hot_low_second", "second range (span 0.3 V, IREF 5 uA): ff, 1.08 V, 70 C, bcs passives",
+     ["--corner", "ff_hot_low", "--at", "span=0.3"], None, SECOND_SPAN),
 ]
+CORNER_OF = {"tt_half_iref": "tt", "ss_cold_second": "ss_cold",
+             "ff_hot_low_second": "ff_hot_low"}
 
-# figures without a row, with the design budget where there is one: (name, unit, max, budget text)
-BUDGETS = {
-    "comparator": [
-        ("t_decide_ns", "ns", 20.0, "decision within 20 ns for 1 mV"),
-        ("wrong_decisions", "count", 0.0, "every 1 mV decision right"),
-        ("offset_mv", "mV", 0.1 * LSB_MV, "systematic offset under 0.1 LSB"),
-        ("search_misses", "count", 0.0, "offset search brackets its threshold"),
-        ("noise_uv", "uV rms", 0.05 * LSB_MV * 1e3, "noise under 0.05 LSB rms (.noise estimate)"),
-        ("kickback_mv", "mV", None, "no budget"),
-        ("hold_disturbance_lsb", "LSB", 0.1, "held input moves under 0.1 LSB while the DAC steps"),
-        ("iavdd_ua", "uA", 25.0, "comparator's share of the AVDD budget"),
-    ],
-    "sample_hold": [
-        ("track_error_lsb", "LSB", 0.1, "tracks a 0.6 V step within 0.1 LSB in 5 cycles"),
-        ("pedestal_lsb", "LSB", 0.2, "pedestal under 0.2 LSB"),
-        ("droop_lsb", "LSB", 0.1, "held input moves under 0.1 LSB"),
-        ("feedthrough_lsb", "LSB", 0.1, "held input moves under 0.1 LSB"),
-    ],
-    "tia_loop": [
-        ("crossover_mhz", "MHz", None, "no budget"),
-    ],
-    "hold_buffer": [
-        ("hold_disturbance_lsb", "LSB", 0.1, "held input moves under 0.1 LSB while the DAC steps"),
-        ("measure_misses", "count", 0.0, "every measure found"),
-        ("offset_max_mv", "mV", None, "no budget"),
-        ("offset_spread_mv", "mV", None, "no budget"),
-        ("settle_300mv_uv", "uV", None, "no budget"),
-        ("noise_uv", "uV rms", None, "no budget"),
-        ("iavdd_ua", "uA", None, "no budget"),
-    ],
-}
+
+def budgets(span):
+    """Figures without a row, with the design budget where there is one, in the span's lsb:
+    (name, unit, max, budget text)."""
+    lsb_mv = span / 64 * 1e3
+    noise_lsb = 0.05 if span == MAIN_SPAN else 0.1
+    return {
+        "comparator": [
+            ("t_decide_ns", "ns", 20.0, "decision within 20 ns for 1 mV"),
+            ("wrong_decisions", "count", 0.0, "every 1 mV decision right"),
+            ("offset_mv", "mV", 0.1 * lsb_mv, "systematic offset under 0.1 LSB"),
+            ("search_misses", "count", 0.0, "offset search brackets its threshold"),
+            ("noise_uv", "uV rms", noise_lsb * lsb_mv * 1e3,
+             f"noise under {noise_lsb} LSB rms (.noise estimate)"),
+            ("kickback_mv", "mV", None, "no budget"),
+            ("hold_disturbance_lsb", "LSB", 0.1, "held input moves under 0.1 LSB while the DAC steps"),
+            ("iavdd_ua", "uA", 25.0, "comparator's share of the AVDD budget"),
+        ],
+        "sample_hold": [
+            ("track_error_lsb", "LSB", 0.1, "tracks a 0.6 V step within 0.1 LSB in 5 cycles"),
+            ("pedestal_lsb", "LSB", 0.2, "pedestal under 0.2 LSB"),
+            ("droop_lsb", "LSB", 0.1, "held input moves under 0.1 LSB"),
+            ("feedthrough_lsb", "LSB", 0.1, "held input moves under 0.1 LSB"),
+        ],
+        "tia_loop": [
+            ("crossover_mhz", "MHz", None, "no budget"),
+        ],
+        "hold_buffer": [
+            ("hold_disturbance_lsb", "LSB", 0.1, "held input moves under 0.1 LSB while the DAC steps"),
+            ("measure_misses", "count", 0.0, "every measure found"),
+            ("offset_max_mv", "mV", None, "no budget"),
+            ("offset_spread_mv", "mV", None, "no budget"),
+            ("settle_300mv_uv", "uV", None, "no budget"),
+            ("noise_uv", "uV rms", None, "no budget"),
+            ("iavdd_ua", "uA", None, "no budget"),
+        ],
+    }
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -69,6 +86,16 @@ def read_rows(path):
     with open(path, "rb") as handle:
         limits = tomllib.load(handle)
     return limits.get("spec", [])
+
+
+def rows_for(span, locked, project):
+    """The locked rows, or in the second range the project's rows of that range in place of the
+    locked rows of the same benches."""
+    if span == MAIN_SPAN:
+        return locked
+    second = [row for row in project if row.get("at", {}).get("span") == span]
+    benches = {row["figure"].split(".")[0] for row in second}
+    return second + [row for row in locked if row["figure"].split(".")[0] not in benches]
 
 
 def expected_rows(rows, bench, corner):
@@ -148,11 +175,11 @@ def run_crossing(name, arguments, benches, out, cores):
     return " ".join(command), result.returncode
 
 
-def judge_crossing(name, benches, folder, returncode, rows):
+def judge_crossing(name, benches, folder, returncode, rows, span):
     """Table lines for one crossing, and whether a binding row was missed or a figure is absent."""
     lines = []
     failed = False
-    corner = "tt" if name == "tt_half_iref" else name
+    corner = CORNER_OF.get(name, name)
     try:
         table = read_table(folder / "spec" / "table.md")
     except CrossingError as error:
@@ -180,7 +207,7 @@ def judge_crossing(name, benches, folder, returncode, rows):
             lines.append((name, bench, "run", str(error), "", "not run"))
             failed = True
             continue
-        for figure, unit, most, budget in BUDGETS.get(bench, []):
+        for figure, unit, most, budget in budgets(span).get(bench, []):
             values = figures.get(figure)
             if not values:
                 lines.append((name, bench, figure, "no figure", f"no row; {budget}", "not run"))
@@ -211,7 +238,8 @@ def main():
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    rows = read_rows(LIMITS)
+    locked = read_rows(LIMITS)
+    project = read_rows(PROJECT)
     chosen = args.only.split(",") if args.only else [crossing[0] for crossing in CROSSINGS]
     unknown = set(chosen) - {crossing[0] for crossing in CROSSINGS}
     if unknown:
@@ -228,7 +256,7 @@ def main():
     lines = []
     runs = []
     failed = False
-    for name, conditions, arguments, own_benches in CROSSINGS:
+    for name, conditions, arguments, own_benches, span in CROSSINGS:
         if name not in chosen:
             continue
         benches = own_benches or block_benches
@@ -247,7 +275,9 @@ def main():
             command, returncode = run_crossing(name, arguments, benches, out, args.cores)
             command_file.write_text(f"{command}\n{returncode}")
         runs.append((name, conditions, command, netlist_of(out / f"{name}.log")))
-        crossing_lines, crossing_failed = judge_crossing(name, benches, folder, returncode, rows)
+        rows = rows_for(span, locked, project)
+        crossing_lines, crossing_failed = judge_crossing(name, benches, folder, returncode, rows,
+                                                         span)
         lines += crossing_lines
         failed |= crossing_failed
         # a block bench whose deck is not there yet is listed as not run
