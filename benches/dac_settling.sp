@@ -1,8 +1,12 @@
 dac settling: half unit and b4 of each array turning on, against the static level
-.param iref=10u
+* span selects the input range: 0.6 V (10 uA) or 0.3 V (5 uA); its LSB is span/64
+.param span=0.6
+.param iref={10u*span/0.6}
 .param n_op=0 n_step=0 p_op=0 p_step=0 ton=1u
 .csparam vddc={vdd}
 .csparam vmidc={vmid}
+.csparam spanc={span}
+.csparam irefc={iref}
 
 * supplies and a reference current from a pmos source on its own supply
 vdd AVDD 0 {vdd}
@@ -32,7 +36,8 @@ vlat LAT 0 0
 
 .options method=gear reltol=1e-4
 .control
-let lsb = 0.6/64
+let lsb = spanc/64
+echo "span $&spanc, iref $&irefc"
 * static level with the same bits on, then the turn-on from all off;
 * side 0 is the sink array, side 1 the source array
 foreach side 0 1
