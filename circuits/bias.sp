@@ -10,10 +10,12 @@ XPPB BP PDB AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMPC VCN PD AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPPC VCP PDB AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* every mirror is built of 2 um fingers at l=8u, so ratios hold without width effects
-* (a 2.5 um device carried 20% less current per um than a 10 um one); l=8u for output resistance:
-* nmos at 1 uA/um gives gm/id 8.5 and gm/gds 62, pmos at 0.25 uA/um gm/id 9.0 and gm/gds 540
-* (gm/id tables, tt, |vds| 0.6 V)
+* every mirror is built of 2 um fingers, so ratios hold without width effects (a 2.5 um device
+* carried 20% less current per um than a 10 um one); l=8u for output resistance where a ratio sets
+* the dac: nmos at 1 uA/um gives gm/id 8.5 and gm/gds 62, pmos at 0.25 uA/um gm/id 9.0 and
+* gm/gds 540 (gm/id tables, tt, |vds| 0.6 V)
+* the gate line BP sets the wake-up: its diode charges it with 1 uA at 5 uA of IREF, so the
+* outputs that need no exact ratio are short, and BP carries 250 um2 of gate instead of 580
 
 * reference diode, 10 uA, five fingers
 XMR NR NR AVSS AVSS sg13_lv_nmos w=10u l=8u ng=5 as=1.9p ad=1.9p ps=14.4u pd=14.4u $ 1 uA/um: vgs 0.42 V, leaves the series switch its drop
@@ -27,19 +29,21 @@ XPN VBN BP AVDD AVDD sg13_lv_pmos w=16u l=8u ng=8 as=3.1p ad=3.1p ps=22u pd=22u 
 XMP VBP NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ two of the reference's ten fingers: 4 uA
 
 * tia and comparator, 2.5 uA each
-XPBT IBT BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u $ five fingers against the turnaround's four: 2.5 uA
-XPBC IBC BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
+XPBT IBT BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ the squares of five long fingers in 13 um2 of gate, not 80: 2.5 uA, 0.5 to 1.6% under the long ratio
+XPBC IBC BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u
 
 * the comparator's two input buffers (on VH and on VDAC), 2.5 uA each, alike
-XPBH IBH BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
-XPBD IBD BP AVDD AVDD sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
+XPBH IBH BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u
+XPBD IBD BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u
 
-* cascode gates: a sub-unit-sized diode at four times the sub-unit current sits about one
-* saturation voltage plus a cascode vgs from its rail, and tracks the mirrors over corners
-XPCN VCN BP AVDD AVDD sg13_lv_pmos w=8u l=8u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u
-XMCN VCN VCN AVSS AVSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMCP VCP NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPCP VCP VCP AVDD AVDD sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode gates: sub-unit-sized diodes at four times the sub-unit current sit about one
+* saturation voltage plus a cascode vgs from their rail, and track the mirrors over corners;
+* a b4 turn-on pulls VCN some 70 mV off its reservoir, which starves the sink references at slow
+* until the diodes restore it, so the diodes run several in parallel for a lower impedance
+XPCN VCN BP AVDD AVDD sg13_lv_pmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u $ 8 uA; short, since only the diode's vgs needs it: 16 um2 on BP
+XMCN VCN VCN AVSS AVSS sg13_lv_nmos w=2u l=8u ng=4 as=0.38p ad=0.38p ps=3.9u pd=3.9u $ four diodes: 0.095 LSB instead of 0.39 at 300 ns (slow, 4.5 uA)
+XMCP VCP NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ 4 uA: the reservoir settles in 2.2 us at 4.5 uA, slow, not 4.3
+XPCP VCP VCP AVDD AVDD sg13_lv_pmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ two diodes
 
 * estimated wire loads
 cw_bp BP AVSS 40f

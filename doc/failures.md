@@ -20,6 +20,30 @@ sub-units were sized so that the gate line sees a smaller charge step, and reser
 the cascode gate lines hold them. The error is now 0.002 to 0.004 LSB at tt, 0.004 at slow and
 0.027 at fast.
 
+**DAC settling 0.39 LSB off at 300 ns in the second range (dac_settling, slow, span 0.3, IREF
+4.5 uA).** The turn-on of the sink array's half unit and b4 charges their cascode gate lines from
+VCN, which fell 75 mV below its reservoir's level. The sink references' cascodes then starved their
+mirrors, VBN rose 9 mV, and the one diode that held VCN, 1 uA at half IREF, restored it with a time
+constant of some 400 ns. At 5 uA the error was 0.30 LSB at slow, 0.10 at tt and 0.05 to 0.07 at fast
+(IREF 4.5 to 5.6 uA), against a budget of 0.25 LSB of the second range. Fix: four diodes in
+parallel fed 8 uA (4 uA at half IREF) by a short source on BP. The worst error is now 0.095 LSB
+(slow, 4.5 uA), 0.06 at tt and fast; the main range gives 0.025 (tt), 0.027 (slow) and 0.021
+(fast), where it gave 0.027, 0.031 and 0.10 before.
+
+**Bias lines slow to wake at half IREF (a scratch copy of dac_wakeup with both input buffers and
+the comparator, slow, IREF 4.5 uA).** With the sink array's half unit and b4 on from the release,
+VDAC came within 0.25 LSB of the second range 3.44 us after the release, against the first sign
+latch at 4.0 us. The gate line BP carried 580 um2 of gate, all at l=8u, charged by the turnaround's
+1 uA; the 2.4 pF reservoirs on VCN and VCP were charged by 1 uA each and settled after 4.9 and
+4.3 us. At the b4 latch of the first conversion the sink array's level was still 0.13 LSB off.
+Fix: the four 2.5 uA block biases and the source of VCN are short devices with the same squares
+(0.5 to 1.6% under the long ratio), so BP carries 250 um2, and VCN and VCP are fed 4 and 2 times
+their former current. VDAC now settles in 1.2 us (slow, 4.5 uA; 1.1 us at fast and 4.5 uA,
+1.0 us at tt and 5 uA), and the b4 level is 0.006 LSB off at the first b4 latch. The bias draws
+8 uA more in the main range (38.6 uA at tt) and 3.7 uA more at half IREF. In the whole channel
+(slow, IREF 4.5 uA, level 3, more nodes saved) every bias line now lies within 0.3 mV of its final
+value 2.3 us after the release, VCP last; VCN had still been 3.3 mV off at the first sign latch.
+
 ## TIA
 
 **The TIA unbiased in the first top netlist.** Its IBIAS pin was left unconnected, so the amplifier
