@@ -1,5 +1,6 @@
 dac bits: the current of each bit of both arrays alone, into SUM held at VMID
-.param iref=10u
+.param span=0.6
+.param iref={10u*span/0.6}
 .csparam vddc={vdd}
 
 * supplies and a reference current from a pmos source on its own supply, as in the static bench

@@ -1,5 +1,6 @@
 dac wake-up: bias, DAC core and TIA released from power-down, then b4 turning off and on again
-.param iref=10u
+.param span=0.6
+.param iref={10u*span/0.6}
 .param t_release=100n t_off=4.1u t_on=5.1u t_end=6.1u
 .csparam vddc={vdd}
 .csparam t_releasec={t_release}

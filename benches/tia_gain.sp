@@ -1,5 +1,9 @@
 tia gain: transresistance and offset of the TIA with the DAC core on SUM, all bits off
-.param iref=10u
+.param span=0.6
+.param iref={10u*span/0.6}
+* 4 lsb either way: an lsb is one unit current, 1 uA at the main range's 10 uA
+.param i_test={4u*span/0.6}
+.csparam i_testc={i_test}
 .csparam vddc={vdd}
 .csparam vmidc={vmid}
 
@@ -27,22 +31,23 @@ xtia AVDD 0 SUM VMID VDAC IBT PD tia
 let v_zero = -1
 let v_high = -1
 let v_low = -1
-* offset with no test current, then the slope over 4 lsb either way (1 uA an lsb at the nominal
-* 9.375 kohm): the small-signal transresistance, so that a TIA that cannot reach the ends of the
-* range shows in the static levels and not in the model's gain
+let i_low = -i_testc
+* offset with no test current, then the slope over 4 lsb either way: the small-signal
+* transresistance, so that a TIA that cannot reach the ends of the range shows in the static
+* levels and not in the model's gain
 op
 let v_zero = v(vdac)
 destroy
-alter itest dc=4u
+alter itest dc=$&i_testc
 op
 let v_high = v(vdac)
 destroy
-alter itest dc=-4u
+alter itest dc=$&i_low
 op
 let v_low = v(vdac)
 destroy
 let tia_offset_mv = (v_zero - vmidc)*1e3
-let tia_resistance_ohm = (v_high - v_low)/8e-6
+let tia_resistance_ohm = (v_high - v_low)/(2*i_testc)
 echo "tia_offset_mv = $&tia_offset_mv"
 echo "tia_resistance_ohm = $&tia_resistance_ohm"
 .endc

@@ -11,15 +11,27 @@ from pathlib import Path
 import numpy as np
 
 import extract
-from conversion import TRIM_INDICES, gain_trim, offset_trim
 
-LSB = 0.6 / 64
-RANGE_LOW = 0.3
-RANGE_HIGH = 0.9
 NOMINAL_VMID = 0.6
 CODES = 64
 MID_CODE = 32
 MAGNITUDE_BITS = 5
+
+# the input span of each range, VMID +- span/2: LSB = span/64, nominal IREF 10 uA x span/0.6
+MAIN_SPAN = 0.6
+SECOND_SPAN = 0.3
+
+# the main range, 0.3 to 0.9 V, by name for its records and tests; the model itself takes each
+# converter's own span
+LSB = MAIN_SPAN / CODES
+RANGE_LOW = NOMINAL_VMID - MAIN_SPAN / 2
+RANGE_HIGH = NOMINAL_VMID + MAIN_SPAN / 2
+
+# the conversion bench's trim reads the two end levels and the two beside mid-rail
+TRIM_INDICES = (0, 31, 32, 63)
+# static levels must step by the span's LSB within a quarter before trim: the corners' IREF trims
+# lie within 0.91 to 1.07, and levels of the other range's IREF step by twice or half the LSB
+STEP_BAND = (0.8, 1.25)
 
 # sub-units of the half unit and of b0 .. b4; the 64th sub-unit of each array is a spare
 SUBUNITS = (1, 2, 4, 8, 16, 32)
@@ -43,8 +55,9 @@ SINE_CYCLES = 51
 SINE_LEVEL_DBFS = -1.0
 RAMP_POINTS_PER_LSB = 32
 
-# held levels at which the decision path's offset is simulated (benches/decision.sp)
-OFFSET_LEVELS = (0.3, 0.6, 0.9)
+# held levels at which the decision path's offset is simulated (benches/decision.sp), in spans
+# from the nominal mid-rail: VMID - span/2, VMID and VMID + span/2
+OFFSET_LEVELS = (-0.5, 0.0, 0.5)
 
 # inputs of the first conversions after power-down release, in LSB from the nominal mid-rail:
 # both ends, both sides of mid-rail, and a quarter LSB past each array's b4 transition
@@ -55,10 +68,26 @@ class ModelError(ValueError):
     pass
 
 
+def lsb_of(span):
+    return span / CODES
+
+
+def check_step(levels, span, where="static levels"):
+    """The mean step of the middle half of 64 levels against the span's LSB (see STEP_BAND)."""
+    levels = np.asarray(levels, dtype=float)
+    step = (levels[47] - levels[16]) / 31
+    ratio = step / lsb_of(span)
+    if not STEP_BAND[0] <= ratio <= STEP_BAND[1]:
+        raise ModelError(f"{where} step by {step * 1e3:.4g} mV, {ratio:.3g} LSB of the {span:g} V "
+                         f"span: not this range's IREF, or a span they were not simulated at")
+    return ratio
+
+
 @dataclass(frozen=True)
 class Converter:
     n_bits: np.ndarray
     p_bits: np.ndarray
+    span: float = MAIN_SPAN
     vmid: float = NOMINAL_VMID
     resistance: float = 9375.0
     tia_offset: float = 0.0
@@ -70,6 +99,22 @@ class Converter:
     wakeup_tau: float = 0.0
     settling_tau: float = 0.0
     seed: int = 1
+
+    @property
+    def lsb(self):
+        return lsb_of(self.span)
+
+    @property
+    def low(self):
+        return NOMINAL_VMID - self.span / 2
+
+    @property
+    def high(self):
+        return NOMINAL_VMID + self.span / 2
+
+    def ideal_levels(self, indices):
+        """Static level k sits half an LSB above the bottom of code k."""
+        return self.low + (np.asarray(indices) + 0.5) * self.lsb
 
     def array_current(self, bits, magnitude):
         """Half unit plus every bit of the magnitude that is on."""
@@ -96,15 +141,18 @@ class Converter:
 
     def trimmed(self):
         """The conversion bench's trim, from the static levels 0, 31, 32 and 63 alone: IREF
-        sets their mean step to one LSB, then VMID centres them on their ideal places."""
+        sets their mean step to one LSB of the span, then VMID centres them on their ideal
+        places; the levels scale with IREF and follow VMID one for one."""
         indices = list(TRIM_INDICES)
         levels = self.static_levels()[indices]
         if not levels[-1] > levels[0]:
             raise ModelError(f"static levels do not rise from code 0 to {CODES - 1}: "
                              f"arrays or polarity swapped")
-        scaled = replace(self, gain=self.gain * gain_trim(levels, 1.0, indices))
-        return replace(scaled, vmid=offset_trim(scaled.static_levels()[indices], self.vmid,
-                                                indices))
+        check_step(self.static_levels(), self.span, "the model's static levels")
+        step = (levels[-1] - levels[0]) / (indices[-1] - indices[0])
+        scaled = replace(self, gain=self.gain * self.lsb / step)
+        error = scaled.static_levels()[indices] - self.ideal_levels(indices)
+        return replace(scaled, vmid=self.vmid - float(np.mean(error)))
 
     def wake(self, since_release):
         if since_release is None or self.wakeup_tau <= 0.0:
@@ -120,7 +168,8 @@ class Converter:
         """The decision path's offset at the held level, between the levels simulated."""
         if np.ndim(self.comparator_offset) == 0:
             return self.comparator_offset
-        return np.interp(held, OFFSET_LEVELS, self.comparator_offset)
+        levels = NOMINAL_VMID + self.span * np.asarray(OFFSET_LEVELS)
+        return np.interp(held, levels, self.comparator_offset)
 
     def decide(self, held, vdac, rest, rng):
         """The comparator: held input, moved by the DAC's coupling, against the DAC output."""
@@ -168,14 +217,18 @@ class Converter:
         return np.random.default_rng([self.seed, 1])
 
 
-def ideal_code(vin):
-    return np.clip(np.round((np.asarray(vin) - RANGE_LOW) / LSB), 0, CODES - 1).astype(int)
+def ideal_code(vin, span=MAIN_SPAN):
+    """c = clamp(round((vin - VMID + span/2) / LSB), 0, 63) about the nominal mid-rail."""
+    low = NOMINAL_VMID - span / 2
+    return np.clip(np.round((np.asarray(vin) - low) / lsb_of(span)), 0, CODES - 1).astype(int)
 
 
 def ramp_codes(converter, points_per_lsb=RAMP_POINTS_PER_LSB):
     """Missing and non-monotonic codes over a slow ramp from below to above full scale."""
-    vin = np.linspace(RANGE_LOW - LSB, RANGE_HIGH + LSB,
-                      int(round((RANGE_HIGH - RANGE_LOW + 2 * LSB) / LSB)) * points_per_lsb + 1)
+    lsb = converter.lsb
+    vin = np.linspace(converter.low - lsb, converter.high + lsb,
+                      int(round((converter.high - converter.low + 2 * lsb) / lsb)) * points_per_lsb
+                      + 1)
     codes = converter.convert(vin, converter.noise_generator())
     missing, non_monotonic = code_faults(vin, codes)
     return {"missing_codes": missing, "nonmonotonic_codes": non_monotonic,
@@ -192,7 +245,7 @@ def code_faults(vin, codes):
 
 def sine_spectrum(converter, samples=SINE_SAMPLES, cycles=SINE_CYCLES, level_dbfs=SINE_LEVEL_DBFS):
     """Coherently sampled sine through the converter; SNDR from the code spectrum."""
-    amplitude = 0.5 * (RANGE_HIGH - RANGE_LOW) * 10.0 ** (level_dbfs / 20.0)
+    amplitude = 0.5 * converter.span * 10.0 ** (level_dbfs / 20.0)
     phase = 2.0 * np.pi * cycles * np.arange(samples) / samples
     vin = NOMINAL_VMID + amplitude * np.sin(phase)
     codes = converter.convert(vin, converter.noise_generator())
@@ -210,10 +263,10 @@ def sine_spectrum(converter, samples=SINE_SAMPLES, cycles=SINE_CYCLES, level_dbf
 
 def wakeup_errors(converter, inputs_lsb=WAKEUP_INPUTS_LSB):
     """|first code - ideal code| of the first conversion after power-down release."""
-    vin = NOMINAL_VMID + np.asarray(inputs_lsb) * LSB
+    vin = NOMINAL_VMID + np.asarray(inputs_lsb) * converter.lsb
     codes = converter.convert(vin, converter.noise_generator(),
                               release_time=FIRST_FRAME_LATCHES[0] * CLOCK_PERIOD)
-    return np.abs(codes - ideal_code(vin))
+    return np.abs(codes - ideal_code(vin, converter.span))
 
 
 def dnl_agreement(converter, measured_levels):
@@ -224,9 +277,10 @@ def dnl_agreement(converter, measured_levels):
 
 
 PARAMETERS = {
-    "vmid_v": "vmid", "tia_resistance_ohm": "resistance", "tia_offset_v": "tia_offset",
-    "comparator_offset_v": "comparator_offset", "comparator_noise_v": "comparator_noise",
-    "hold_noise_v": "hold_noise", "hold_coupling": "hold_coupling",
+    "span_v": "span", "vmid_v": "vmid", "tia_resistance_ohm": "resistance",
+    "tia_offset_v": "tia_offset", "comparator_offset_v": "comparator_offset",
+    "comparator_noise_v": "comparator_noise", "hold_noise_v": "hold_noise",
+    "hold_coupling": "hold_coupling",
     "wakeup_tau_s": "wakeup_tau", "settling_tau_s": "settling_tau",
 }
 
@@ -305,6 +359,8 @@ def from_parameters(data, where="parameters"):
         values["comparator_offset"] = (
             tuple(number_list("comparator_offset_v", offset, len(OFFSET_LEVELS)))
             if isinstance(offset, list) else number("comparator_offset_v", offset))
+    if values.get("span", MAIN_SPAN) <= 0.0:
+        raise ModelError(f"{where}: span_v must be positive")
     if values.get("resistance", 1.0) <= 0.0:
         raise ModelError(f"{where}: tia_resistance_ohm must be positive")
     for field in ("comparator_noise", "hold_noise", "wakeup_tau", "settling_tau"):

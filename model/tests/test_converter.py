@@ -19,9 +19,20 @@ SUBUNIT = 0.5e-6
 IDEAL_SNDR = 6.02 * 6 + 1.76 + model.SINE_LEVEL_DBFS
 
 
+SECOND = model.SECOND_SPAN
+SECOND_LSB = 0.3 / 64
+# the second range's IREF is half the main range's, and so is every sub-unit
+SECOND_SUBUNIT = SUBUNIT / 2
+
+
 def ideal(**changes):
     bits = SUBUNIT * np.array(model.SUBUNITS, dtype=float)
     return replace(model.Converter(n_bits=bits.copy(), p_bits=bits.copy()), **changes)
+
+
+def ideal_second(**changes):
+    bits = SECOND_SUBUNIT * np.array(model.SUBUNITS, dtype=float)
+    return replace(model.Converter(n_bits=bits.copy(), p_bits=bits.copy(), span=SECOND), **changes)
 
 
 def with_bit(converter, array, bit, factor):
@@ -212,6 +223,116 @@ def test_wakeup():
     assert np.max(model.wakeup_errors(ideal(wakeup_tau=0.5e-6))) == 0
     late = model.wakeup_errors(ideal(wakeup_tau=5e-6))
     assert late[1] > 1 and late[4] > 1
+
+
+# the second range: VMID +- 150 mV, LSB 4.6875 mV, half the currents
+
+def test_second_range_levels_sit_half_its_lsb_off_mid_rail():
+    converter = ideal_second()
+    assert converter.lsb == pytest.approx(4.6875e-3, rel=1e-12)
+    assert (converter.low, converter.high) == pytest.approx((0.45, 0.75), abs=1e-12)
+    levels = converter.static_levels()
+    k = np.arange(32)
+    assert np.allclose(levels[32:], 0.6 + (k + 0.5) * SECOND_LSB, atol=1e-12)
+    assert np.allclose(levels[:32], 0.6 - (31 - k + 0.5) * SECOND_LSB, atol=1e-12)
+
+
+def test_second_range_ideal_code_known_values():
+    vin = 0.6 + np.array([-32.0, -31.6, -0.4, 0.0, 10.0, 30.6, 31.0, 40.0]) * SECOND_LSB
+    assert list(model.ideal_code(vin, SECOND)) == [0, 0, 32, 32, 42, 63, 63, 63]
+    assert list(model.ideal_code(vin, SECOND)) != list(model.ideal_code(vin))
+
+
+def test_second_range_ideal_converter_gives_the_ideal_code_everywhere():
+    vin = np.linspace(0.45 - SECOND_LSB, 0.75 + SECOND_LSB, 66 * 40 + 1)
+    off_edge = np.abs(np.mod((vin - 0.45) / SECOND_LSB, 1.0) - 0.5) > 1e-6
+    codes = codes_of(ideal_second(), vin[off_edge])
+    assert np.array_equal(codes, model.ideal_code(vin[off_edge], SECOND))
+
+
+@pytest.mark.parametrize("offset_lsb, code", [(0.45, 32), (-0.45, 32), (0.55, 33), (-0.55, 31),
+                                               (30.45, 62), (30.55, 63), (-31.45, 1),
+                                               (-31.55, 0), (40.0, 63), (-40.0, 0)])
+def test_second_range_centre_and_end_codes(offset_lsb, code):
+    assert codes_of(ideal_second(), [0.6 + offset_lsb * SECOND_LSB])[0] == code
+
+
+def test_second_range_figures_are_those_of_the_main_range():
+    main, main_sine = model.evaluate(ideal())
+    second, second_sine = model.evaluate(ideal_second())
+    assert second["iref_trim"] == pytest.approx(1.0, rel=1e-9)
+    assert second["vmid_trim_v"] == pytest.approx(0.6, abs=1e-12)
+    for name in ("missing_codes", "nonmonotonic_codes", "bad_codes", "wakeup_error_lsb"):
+        assert second[name] == main[name] == 0
+    assert second["sndr_db"] == pytest.approx(IDEAL_SNDR, abs=0.5)
+    assert second["sndr_db"] == pytest.approx(main["sndr_db"], abs=1e-6)
+    assert np.array_equal(second_sine["codes"], main_sine["codes"])
+
+
+def test_second_range_trim_centres_its_own_lsb():
+    trimmed = ideal_second(tia_offset=2.2 * SECOND_LSB, gain=1.08).trimmed()
+    assert trimmed.gain == pytest.approx(1.0, rel=1e-9)
+    assert trimmed.vmid == pytest.approx(0.6 - 2.2 * SECOND_LSB, abs=1e-12)
+    centres = 0.45 + np.arange(64) * SECOND_LSB
+    assert np.array_equal(codes_of(trimmed, centres), np.arange(64))
+
+
+def test_second_range_offset_levels_are_its_own_ends():
+    converter = ideal_second(comparator_offset=(3.0 * SECOND_LSB, 0.0, 0.0))
+    low, high = 0.45 + 4.2 * SECOND_LSB, 0.6 + 20.2 * SECOND_LSB
+    assert list(codes_of(ideal_second(), [low, high])) == [4, 52]
+    assert list(codes_of(converter, [low, high])) == [2, 52]
+
+
+def test_second_range_wakeup_inputs_scale_with_its_lsb():
+    late = model.wakeup_errors(ideal_second(wakeup_tau=5e-6))
+    assert np.array_equal(late, model.wakeup_errors(ideal(wakeup_tau=5e-6)))
+    assert late[1] > 1 and late[4] > 1
+
+
+# the span mistaken: levels of one range's IREF read with the other range's span
+
+def test_a_main_span_on_second_range_currents_shows():
+    mistaken = ideal_second(span=model.MAIN_SPAN)
+    with pytest.raises(ModelError, match="0.5 LSB of the 0.6 V span"):
+        mistaken.trimmed()
+    with pytest.raises(ModelError, match="not this range's IREF"):
+        model.evaluate(mistaken)
+    # untrimmed, the transfer has twice the gain and the sine clips
+    assert model.sine_spectrum(mistaken)["sndr_db"] < IDEAL_SNDR - 20.0
+
+
+def test_a_second_span_on_main_range_currents_shows():
+    mistaken = ideal(span=SECOND)
+    with pytest.raises(ModelError, match="2 LSB of the 0.3 V span"):
+        mistaken.trimmed()
+    # untrimmed, every other code goes missing
+    assert model.ramp_codes(mistaken)["missing_codes"] >= 30
+
+
+def test_step_check_on_measured_levels():
+    assert model.check_step(ideal_second().static_levels(), SECOND) == pytest.approx(1.0)
+    assert model.check_step(ideal(gain=0.92).static_levels(), 0.6) == pytest.approx(0.92)
+    with pytest.raises(ModelError, match="dac_static"):
+        model.check_step(ideal().static_levels(), SECOND, "dac_static's levels")
+
+
+def test_span_from_parameters():
+    parameters = {"span_v": 0.3, "n_array": {"subunit_a": SECOND_SUBUNIT},
+                  "p_array": {"subunit_a": SECOND_SUBUNIT}}
+    converter = model.from_parameters(parameters)
+    assert converter.span == 0.3
+    assert np.allclose(converter.static_levels(), ideal_second().static_levels(), atol=1e-15)
+    assert model.from_parameters({"n_array": {"subunit_a": SUBUNIT},
+                                  "p_array": {"subunit_a": SUBUNIT}}).span == 0.6
+
+
+@pytest.mark.parametrize("span, message", [(0.0, "positive"), (-0.3, "positive"),
+                                           ("0.3", "finite number")])
+def test_a_bad_span_fails(span, message):
+    with pytest.raises(ModelError, match=message):
+        model.from_parameters({"span_v": span, "n_array": {"subunit_a": SUBUNIT},
+                               "p_array": {"subunit_a": SUBUNIT}})
 
 
 # dnl agreement

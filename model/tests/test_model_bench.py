@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -99,3 +100,107 @@ def test_a_missing_or_garbled_figure_fails(text):
 
 def test_the_last_printed_value_counts():
     assert bench.printed("noise_uv = 1\nnoise_uv = 2.5\n", "noise_uv", "decision") == 2.5
+
+
+# the range: SIGNOFF_SPAN, passed to every deck and to the model
+
+@pytest.mark.parametrize("environment, span", [({}, 0.6), ({"SIGNOFF_SPAN": "0.3"}, 0.3),
+                                               ({"SIGNOFF_SPAN": "0.6"}, 0.6)])
+def test_span_from_the_environment(environment, span):
+    assert bench.span_from(environment) == span
+
+
+@pytest.mark.parametrize("text", ["", "0.3V", "nan", "inf", "-0.3", "0"])
+def test_a_garbled_span_fails(text):
+    with pytest.raises(BenchError, match="SIGNOFF_SPAN"):
+        bench.span_from({"SIGNOFF_SPAN": text})
+
+
+def test_the_settling_band_is_a_quarter_of_the_spans_lsb():
+    tau = 40e-9
+    time = np.linspace(0.0, 1e-6, 20001)
+    value = 0.6 + 16 * LSB * np.exp(-time / tau)
+    settle = bench.settling_time(time, value, 0.0, 1e-6, 0.6, span=0.3)
+    # the same swing settles to a band half as wide
+    assert settle == pytest.approx(tau * math.log(32 / 0.25), rel=1e-3)
+    assert bench.equivalent_tau(settle, 16 * LSB, span=0.3) == pytest.approx(tau, rel=1e-3)
+
+
+def fake_decks(calls, deaf=()):
+    """Decks of an ideal channel: each simulates at the IREF its overrides give it, except the
+    decks named in deaf, which ignore the span and run the main range's 10 uA."""
+    def run_deck(folder, name, path, overrides):
+        calls[name] = dict(overrides)
+        span = 0.6 if name in deaf else overrides["span"]
+        iref = 10e-6 if name in deaf else overrides.get("iref", 10e-6 * span / 0.6)
+        unit = 0.5e-6 * iref / 10e-6
+        if name == "dac_bits":
+            write_bits(folder / "bits.txt", unit=unit)
+            return ""
+        if name == "tia_gain":
+            return "tia_offset_mv = 0\ntia_resistance_ohm = 9375\n"
+        if name == "dac_wakeup":
+            wakeup_trace(folder / "wakeup.txt")
+            return "t_release_s = 1e-07\n"
+        if name == "decision":
+            return ("hold_coupling = 0\noffset_low_mv = 0\noffset_mid_mv = 0\n"
+                    "offset_high_mv = 0\nnoise_uv = 0\nmeasure_misses = 0\n")
+        if name == "hold_noise":
+            return "hold_noise_uv = 0\n"
+        if name == "dac_static":
+            levels = 0.6 + (np.arange(64) - 31.5) * 9375.0 * 2 * unit
+            (folder / "levels.txt").write_text(
+                "".join(f"{index} {level:.9f}\n" for index, level in enumerate(levels)))
+            return ""
+        raise AssertionError(f"unexpected deck {name}")
+    return run_deck
+
+
+def run_bench(monkeypatch, tmp_path, span_text, deaf=()):
+    calls = {}
+    monkeypatch.setattr(bench, "run_deck", fake_decks(calls, deaf))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VMID", "0.6")
+    if span_text is None:
+        monkeypatch.delenv("SIGNOFF_SPAN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SPAN", span_text)
+    return bench.main([]), calls
+
+
+DECKS = {"dac_bits", "tia_gain", "dac_wakeup", "decision", "hold_noise", "dac_static"}
+
+
+@pytest.mark.parametrize("span_text, span", [(None, 0.6), ("0.3", 0.3)])
+def test_every_deck_and_the_model_get_the_span(monkeypatch, tmp_path, capsys, span_text, span):
+    status, calls = run_bench(monkeypatch, tmp_path, span_text)
+    out = capsys.readouterr().out
+    assert status == 0
+    assert set(calls) == DECKS
+    assert all(overrides["span"] == span for overrides in calls.values())
+    assert calls["dac_static"]["iref"] == pytest.approx(10e-6 * span / 0.6)
+    parameters = json.loads((tmp_path / "model_parameters.json").read_text())
+    assert parameters["span_v"] == span
+    assert parameters["n_array"]["bit_a"][0] == pytest.approx(0.5e-6 * span / 0.6, rel=1e-6)
+    figures = dict(line.split(" = ") for line in out.splitlines() if not line.startswith("#"))
+    assert float(figures["iref_trim"]) == pytest.approx(1.0, rel=1e-5)
+    assert int(figures["bad_codes"]) == 0
+    assert float(figures["dnl_agreement_lsb"]) < 1e-5
+    assert float(figures["sndr_db"]) == pytest.approx(6.02 * 6 + 1.76 - 1.0, abs=0.5)
+
+
+@pytest.mark.parametrize("deaf, message", [(("dac_bits",), "model's static levels"),
+                                           (("dac_static",), "dac_static's levels")])
+def test_a_deck_left_in_the_main_range_shows(monkeypatch, tmp_path, capsys, deaf, message):
+    status, _ = run_bench(monkeypatch, tmp_path, "0.3", deaf)
+    captured = capsys.readouterr()
+    assert status == 1
+    assert captured.out == ""
+    assert message in captured.err and "0.3 V span" in captured.err
+
+
+def test_a_garbled_span_runs_no_deck(monkeypatch, tmp_path, capsys):
+    status, calls = run_bench(monkeypatch, tmp_path, "0.3 V")
+    assert status == 1
+    assert calls == {}
+    assert "SIGNOFF_SPAN" in capsys.readouterr().err

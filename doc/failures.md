@@ -81,6 +81,13 @@ the bench stops with an error when it is still there.
 has ports `Y A VDD VSS`, and the bench's first inverters did not follow that order, so the bits
 never switched. They now follow the kit's cell netlist.
 
+**The decision bench stopped with 'timestep too small' in the second range (model, fast, span
+0.3).** The stop came 7 ns after a trial latch at the high held level, 0.75 V, with 1.25 mV across
+the inputs, and named the bench's bias mirror. Its devices were 2u/2u, unlike the bias block's
+output devices; 2 pF on the mirror's gate line left the stop at the same instant. Each device of
+the bench's mirror is now the bias block's output device (five 2 um fingers at l=8u), and the model
+bench ran to its end at tt, slow and fast in both ranges.
+
 ## Model and tables
 
 **fT four times too high in the gm/ID tables.** It was computed from cgg alone. The tables now use
