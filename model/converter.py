@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import extract
+from conversion import TRIM_INDICES, gain_trim, offset_trim
 
 NOMINAL_VMID = 0.6
 CODES = 64
@@ -27,8 +28,6 @@ LSB = MAIN_SPAN / CODES
 RANGE_LOW = NOMINAL_VMID - MAIN_SPAN / 2
 RANGE_HIGH = NOMINAL_VMID + MAIN_SPAN / 2
 
-# the conversion bench's trim reads the two end levels and the two beside mid-rail
-TRIM_INDICES = (0, 31, 32, 63)
 # static levels must step by the span's LSB within a quarter before trim: the corners' IREF trims
 # lie within 0.91 to 1.07, and levels of the other range's IREF step by twice or half the LSB
 STEP_BAND = (0.8, 1.25)
@@ -149,10 +148,9 @@ class Converter:
             raise ModelError(f"static levels do not rise from code 0 to {CODES - 1}: "
                              f"arrays or polarity swapped")
         check_step(self.static_levels(), self.span, "the model's static levels")
-        step = (levels[-1] - levels[0]) / (indices[-1] - indices[0])
-        scaled = replace(self, gain=self.gain * self.lsb / step)
-        error = scaled.static_levels()[indices] - self.ideal_levels(indices)
-        return replace(scaled, vmid=self.vmid - float(np.mean(error)))
+        scaled = replace(self, gain=self.gain * gain_trim(levels, 1.0, indices, lsb=self.lsb))
+        return replace(scaled, vmid=offset_trim(scaled.static_levels()[indices], self.vmid,
+                                                indices, lsb=self.lsb))
 
     def wake(self, since_release):
         if since_release is None or self.wakeup_tau <= 0.0:
