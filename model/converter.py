@@ -111,10 +111,6 @@ class Converter:
     def high(self):
         return NOMINAL_VMID + self.span / 2
 
-    def ideal_levels(self, indices):
-        """Static level k sits half an LSB above the bottom of code k."""
-        return self.low + (np.asarray(indices) + 0.5) * self.lsb
-
     def array_current(self, bits, magnitude):
         """Half unit plus every bit of the magnitude that is on."""
         magnitude = np.asarray(magnitude)
