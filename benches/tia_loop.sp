@@ -1,12 +1,11 @@
-tia loop gain by double injection at the amplifier output
-.param iref=10u
+tia loop gain by double injection at the amplifier output, over the reference current's range
 .csparam vddc={vdd}
 
 * supplies and reference current from a pmos source on its own supply
 vdd AVDD 0 {vdd}
 vref VREF 0 {vdd}
 vmid VMID 0 {vmid}
-iset RS 0 {iref}
+iset RS 0 10u
 xps RS RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xpo IREF RS VREF VREF sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 vpd PD 0 0
@@ -44,56 +43,82 @@ vsense A VA 0
 
 .options method=gear reltol=1e-4
 .control
+* every figure starts from a sentinel that no loop gives; a miss stops the run
 set worst = 999
 set fmin = 1e12
-let state = 0
-while state < 3
-  if state = 1
-    alter vn0 dc=vddc
-    alter vn1 dc=vddc
-    alter vn2 dc=vddc
-    alter vn3 dc=vddc
-    alter vn4 dc=vddc
-    alter vn5 dc=vddc
+foreach iref 4.5e-6 10e-6 11.2e-6
+  alter iset dc=$iref
+  let state = 0
+  while state < 3
+    if state = 0
+      alter vp0 dc=0
+      alter vp1 dc=0
+      alter vp2 dc=0
+      alter vp3 dc=0
+      alter vp4 dc=0
+      alter vp5 dc=0
+    end
+    if state = 1
+      alter vn0 dc=vddc
+      alter vn1 dc=vddc
+      alter vn2 dc=vddc
+      alter vn3 dc=vddc
+      alter vn4 dc=vddc
+      alter vn5 dc=vddc
+    end
+    if state = 2
+      alter vn0 dc=0
+      alter vn1 dc=0
+      alter vn2 dc=0
+      alter vn3 dc=0
+      alter vn4 dc=0
+      alter vn5 dc=0
+      alter vp0 dc=vddc
+      alter vp1 dc=vddc
+      alter vp2 dc=vddc
+      alter vp3 dc=vddc
+      alter vp4 dc=vddc
+      alter vp5 dc=vddc
+    end
+    alter vx ac=1
+    alter ii ac=0
+    ac dec 40 10k 1g
+    set first = $curplot
+    alter vx ac=0
+    alter ii ac=1
+    ac dec 40 10k 1g
+    set second = $curplot
+    * i(vx) flows from B to A: B's side takes -i(vx), the amplifier's side 1 + i(vx)
+    let tv = -{$first}.v(a)/{$first}.v(vb)
+    let ti = -(1 + i(vx))/i(vx)
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    let fc = -1
+    let phc = -999
+    meas ac fc when tdb=0
+    if fc = -1
+      echo "tia_loop: no crossover at iref $iref, state $&state"
+      quit 1
+    end
+    meas ac phc find tph at=fc
+    if phc = -999
+      echo "tia_loop: no phase at the crossover, iref $iref, state $&state"
+      quit 1
+    end
+    let pm = 180 + phc
+    let dcgain = tdb[0]
+    echo "iref $iref, state $&state: crossover $&fc Hz, pm $&pm deg, dc loop gain $&dcgain dB"
+    if pm < $worst
+      set worst = "$&pm"
+    end
+    if fc < $fmin
+      set fmin = "$&fc"
+    end
+    let state = state + 1
+    destroy $first
+    destroy $second
   end
-  if state = 2
-    alter vn0 dc=0
-    alter vn1 dc=0
-    alter vn2 dc=0
-    alter vn3 dc=0
-    alter vn4 dc=0
-    alter vn5 dc=0
-    alter vp0 dc=vddc
-    alter vp1 dc=vddc
-    alter vp2 dc=vddc
-    alter vp3 dc=vddc
-    alter vp4 dc=vddc
-    alter vp5 dc=vddc
-  end
-  alter vx ac=1
-  alter ii ac=0
-  ac dec 40 10k 1g
-  set first = $curplot
-  alter vx ac=0
-  alter ii ac=1
-  ac dec 40 10k 1g
-  let tv = -{$first}.v(a)/{$first}.v(vb)
-  let ti = (1 + i(vx))/i(vx)
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac fc when tdb=0
-  meas ac phc find tph at=fc
-  let pm = 180 + phc
-  let dcgain = tdb[0]
-  echo "state $&state: crossover $&fc Hz, pm $&pm deg, dc loop gain $&dcgain dB"
-  if pm < $worst
-    set worst = "$&pm"
-  end
-  if fc < $fmin
-    set fmin = "$&fc"
-  end
-  let state = state + 1
 end
 let fmhz = $fmin/1e6
 echo "phase_margin_deg = $worst"

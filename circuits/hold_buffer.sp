@@ -1,4 +1,4 @@
-.subckt hold_buffer AVDD AVSS IN OUT IBIAS PD
+.subckt hold_buffer_amp AVDD AVSS IN FB OUT IBIAS PD
 
 * power-down
 * the core hangs from one header, because the long nmos mirrors leak when hot; its nodes then float,
@@ -18,12 +18,12 @@ XMB6 bias_ab mirror AVSS AVSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps
 XMB7 replica_p replica_p switched AVDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica of the output pmos at a quarter of its width
 XMB8 bias_ab bias_ab replica_p replica_p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica of the class-ab pmos
 
-* input pairs; OUT goes to the diode side
+* input pairs; the feedback input FB goes to the diode side
 XMTN tail_n mirror AVSS AVSS sg13_lv_nmos w=2u l=4u ng=2 as=0.38p ad=0.38p ps=3.9u pd=3.9u $ 1 uA
-XM1 fold_1 OUT tail_n AVSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.25 uA/um: weak inversion
+XM1 fold_1 FB tail_n AVSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.25 uA/um: weak inversion
 XM2 fold_2 IN tail_n AVSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMTP tail_p bias_p switched AVDD sg13_lv_pmos w=4u l=2u ng=4 as=0.76p ad=0.76p ps=5.9u pd=5.9u $ 1 uA
-XM3 sink_1 OUT tail_p tail_p sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ body on source keeps vsg low at the top of the range
+XM3 sink_1 FB tail_p tail_p sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ body on source keeps vsg low at the top of the range
 XM4 sink_2 IN tail_p tail_p sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * folded cascode: low-voltage cascode mirror on top, cascoded sinks below
@@ -48,12 +48,17 @@ XMO OUT gate_p switched AVDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=
 XMOL OUT gate_n AVSS AVSS sg13_lv_nmos w=2u l=4u ng=2 as=0.38p ad=0.38p ps=3.9u pd=3.9u $ fingers of the mirror diode XMB1
 
 * miller compensation with nulling resistor
-XRP gate_p comp_p AVSS rppd w=0.5u l=100u b=0 $ about 50 kohm: the zero moves into the left half-plane; 200u left a flat loop gain near 0 dB
-XCP comp_p OUT cap_cmim w=7u l=7u $ about 75 fF each: 49 to 57 degrees at the fast corner (loop run by hand)
-XRN gate_n comp_n AVSS rppd w=0.5u l=100u b=0
-XCN comp_n OUT cap_cmim w=7u l=7u
+XRP gate_p comp_p AVSS rppd w=0.5u l=160u b=0 $ about 85 kohm: 100u gave 39 to 43 degrees, 175u flattened the loop gain near 0 dB at ff with wcs resistors and 11.2 uA IREF
+XCP comp_p OUT cap_cmim w=10u l=10u $ about 150 fF each: crossover 2 to 21 MHz, under the folded cascode's inner poles, 69 to 75 degrees (buffer_loop); 75 fF gave 39 to 43 degrees at twice the slew rate
+XRN gate_n comp_n AVSS rppd w=0.5u l=160u b=0
+XCN comp_n OUT cap_cmim w=10u l=10u
 cw_out OUT AVSS 1f $ wire estimate
 cw_gate_p gate_p AVSS 1f $ wire estimate
 cw_gate_n gate_n AVSS 1f $ wire estimate
 
+.ends hold_buffer_amp
+
+* the unity-gain buffer: the amplifier with its output on its feedback input
+.subckt hold_buffer AVDD AVSS IN OUT IBIAS PD
+XA AVDD AVSS IN OUT OUT IBIAS PD hold_buffer_amp
 .ends hold_buffer

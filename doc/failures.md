@@ -122,6 +122,24 @@ had 0.53 mV rms at tt against the comparator's budget of 0.47 mV: the preamp's 1
 most of the buffers' band through. Fix: 200 fF loads halve the preamp's band; the path has 0.44 mV
 at tt, and the decision takes 9.2 ns at slow against 20 ns (comparator bench).
 
+**Phase margin 43 (tt), 39 (slow) and 40 degrees (fast) in the input buffers' loop (buffer_loop,
+IREF 4.5 to 11.2 uA, held levels 0.3 to 0.9 V, LAT low and high).** The run by hand had given 49 to
+57 degrees at fast. The bench's first cut took tia_loop's formula and read 63 to 86 degrees, but its
+current ratio had the wrong sign: i(vx) flows from the feedback side into the amplifier output, so
+the feedback side takes -i(vx). With the sign mended the bench agrees with the closed-loop response
+(41 against 42 degrees at fast, 4.5 uA, 0.6 V), and tia_loop, which had the same sign, reads 56.7 to
+59.3 degrees, worst at 4.5 uA with the source array on. With 75 fF Miller capacitors the buffer
+crossed over at 22 to 29 MHz, close to the folded cascode's inner poles (46 to 51 degrees even
+without the comparator as load), and longer nulling resistors alone left the worst corner under 47
+degrees. Fix: 150 fF Miller capacitors and 85 kohm nulling resistors give 74.5 (tt), 68.7 (slow) and
+71.0 degrees (fast), worst at 4.5 uA, with crossovers of 2.1 to 21 MHz; longer resistors flattened
+the loop gain near 0 dB at ff with wcs resistors. The rising 300 mV steps now slew at half the
+former rate, so the 300 mV step is 26.7 mV (tt), 63.2 mV (slow) and 3.0 mV (fast) from its final
+value 100 ns after it (was 0.75, 2.05 and 1.45 mV), and the 150 mV step 0.93, 2.0 and 0.48 mV (was
+0.21, 0.26 and 0.63). The output noise fell to 592, 456 and 650 uV and the decision path's to 0.37
+mV at tt (decision.sp, .noise); offset, supply current and hold disturbance did not move
+(hold_buffer). The channel still converts both frames exactly at levels 2 and 5 (tt).
+
 ## DAC core layout
 
 **Contacts overlapped where the tie ring's corners met the tie stripe (signoff/dac_core.toml, drc:
