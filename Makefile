@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all deps ctrl gmid logic flow flow-png records layout layout-png crossings comparator-offset test main clean
+.PHONY: all deps ctrl gmid logic flow flow-png records layout layout-png crossings comparator-offset narrow-dnl-mismatch test main clean
 LEVEL ?= 3
 
 all: ctrl
@@ -45,6 +45,12 @@ records: deps ctrl layout
 # outside CI: the comparator's offset over 40 mismatch seeds at tt
 comparator-offset: layout
 	$(PYTHON) flow/comparator_offset.py --out build/offset --samples 40 --cores 2
+
+# outside CI: the second range's DNL over 40 mismatch seeds at tt (row narrow_dnl_mismatch);
+# its result is recorded in doc/mismatch.md
+narrow-dnl-mismatch: layout
+	signoff sim crossings/crossings.toml dac_static --corner tt --at span=0.3 --samples 40 -j 2 --out build/narrow_mismatch
+	@grep -h "^dnl_lsb" build/narrow_mismatch/spec/dac_static/*/run.log | sort -t= -k2 -g | tail -3
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt

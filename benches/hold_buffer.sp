@@ -1,6 +1,9 @@
 hold_buffer: offset over the input range, step settling, supply, power-down and wake-up, noise, and the hold node under a conversion's DAC steps
 
-.param ibias_ref=2.5u
+* span selects the input range, 0.6 or 0.3 V; the bias block's currents follow IREF with it
+.param span=0.6
+.param ibias_ref={2.5u*span/0.6}
+.csparam lsbc={span/64}
 .options method=gear reltol=1e-4
 
 * supplies: the buffer under test has its own AVDD
@@ -78,7 +81,7 @@ xloadn outn_load outn dvdd 0 sg13g2_inv_1
 .control
 * every figure starts from a sentinel that no measurement gives; misses are counted
 let misses = 0
-let lsb = 0.6/64
+let lsb = lsbc
 let period = 390.625e-9
 let k = 0
 let j = 0

@@ -65,8 +65,9 @@ Findings on the plan
      - The second input range halves IREF, so every bias taken from it halves too.
      - serious
      - Every bias meets its budget for IREF from 4.5 to 11.2 uA.
-     - ``dac_settling`` and ``tia_loop`` at half IREF in ``make crossings``, outside CI
-       (``doc/crossings.md``: settling 0.05 LSB, phase margin 86 degrees at 5 uA, tt).
+     - The second range's rows of ``signoff/delsar.toml`` (``narrow_settling``,
+       ``narrow_conversion``, ``narrow_wakeup``, ``narrow_decision_margin`` and the others) at
+       every corner; ``tia_phase_margin`` and ``buffer_phase_margin`` over IREF 4.5 to 11.2 uA.
    * - m1
      - The power budget's parts did not add up to its total.
      - minor
@@ -277,3 +278,79 @@ Found while the model bench, the controller's flow and the co-simulated controll
      - The controller's timing: ``flow_slack_slow`` and ``flow_slack_fast`` (the routed block,
        5% derate). Its function: ``logic_bench`` and ``logic_reset`` on the RTL, and the same
        benches on the netlist in ``make ctrl``.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised once the specification was built (the input buffers and the co-simulated
+controller as built, the second input range, every analog block drawn) and read again against the
+specification alone. The built converter was reviewed at the same time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - No row showed the input buffers' stability. A run by hand gave 49 to 57 degrees at fast,
+       and the complementary input pair's gm changes by up to 2x over the input range.
+     - serious
+     - The locked row ``buffer_phase_margin``. With the double injection's current ratio of the
+       right sign the buffer gave 39 to 43 degrees, and the TIA, read with the same formula, 57
+       to 59: the buffers' Miller capacitors are about 150 fF with 85 kohm nulling resistors, the
+       TIA's about 1.35 pF with 13 kohm (``doc/failures.md``).
+     - ``buffer_phase_margin`` (``benches/buffer_loop.sp``: the held level's buffer loaded by the
+       comparator, LAT low and high, worst over 0.3, 0.6 and 0.9 V and IREF 4.5, 10 and
+       11.2 uA) and ``tia_phase_margin`` (the same IREF sweep); the planted fault
+       ``tests/faults/no_nulling_resistor.patch`` on ``buffer_phase_margin``.
+   * - B2
+     - No row could see a wrong b4 decision: an input at VMID + 16.75 LSB whose b4 comes out 0
+       converts to 48 for 49 and passes the 1 LSB conversion row.
+     - serious
+     - The trimmed conversion bench reads each array's b4 level from its trimmed static transfer
+       and converts inputs a quarter LSB above (levels 2 and 5) and below it (levels 7 and 8),
+       each in the first frame after release; the exact code is asked for.
+     - ``decision_margin`` and ``narrow_decision_margin``, every corner.
+   * - B3
+     - At half IREF the bias wakes in weak inversion about twice as slowly, past the first sign
+       latch at slow and 4.5 uA (3.44 us to 0.25 LSB, measured).
+     - serious
+     - The bias block's 2.5 uA outputs are short devices of the same squares, so its gate line BP
+       carries 250 um2 of gate instead of 580, and the cascode-gate diodes run at four and two
+       times their former current: 1.2 us at slow and 4.5 uA. The first hold stays 9 cycles after
+       release.
+     - ``narrow_wakeup``, ``narrow_conversion`` and ``narrow_decision_margin`` (the first frame
+       after release, every corner).
+   * - B4
+     - The decision path's random offset is neither trimmed nor budgeted; a comparator sigma of
+       2.3 mV is 0.49 LSB of the second range.
+     - serious
+     - *open*: the decision path's offset over 40 seeds at three held levels in each range, carried
+       through the model to the converter's DNL and INL after a VMID trim from the transitions.
+     - ``signoff/pending`` (``comparator_offset``).
+   * - b5
+     - 0.43 mV rms of decision-path noise is 0.092 LSB of the second range, and the buffers'
+       noise rises as their current halves.
+     - minor
+     - Budget 0.1 LSB rms in the second range. The buffers' larger Miller capacitors (B1) narrow
+       their noise band.
+     - ``benches/decision.sp`` in the ``model`` bench with span 0.3 (.noise estimate); figures in
+       the datasheet.
+   * - b6
+     - Settling at half IREF could be 0.19 to 0.38 LSB of the second range against a 0.25 LSB
+       budget.
+     - minor
+     - Measured worst at slow, not fast: 0.39 LSB at 4.5 uA, from VCN's recovery after a turn-on.
+       Four cascode-gate diodes at 8 uA (B3) give 0.137 LSB with the TIA of B1.
+     - ``narrow_settling``, every corner.
+   * - N1
+     - Every whole-channel bench used ``delsar_analog`` with the controller co-simulated, so the
+       delivered top, ``delsar`` with the controller's netlist of kit cells, was never simulated.
+     - serious
+     - ``benches/macro.sp`` instantiates ``delsar`` at tt and converts the centre of code 42 for
+       two frames from power-down release (16 minutes on one thread).
+     - ``macro_typical`` (exact code, tt).

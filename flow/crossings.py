@@ -15,7 +15,8 @@ PROJECT = "signoff/delsar.toml"
 MAIN_SPAN = 0.6
 SECOND_SPAN = 0.3
 
-BLOCK_BENCHES = ["dac_static", "dac_settling", "tia_loop", "comparator", "sample_hold"]
+BLOCK_BENCHES = ["dac_static", "dac_settling", "tia_loop", "buffer_loop", "comparator",
+                 "sample_hold"]
 OPTIONAL_BENCHES = {"hold_buffer": "benches/hold_buffer.sp"}
 
 # name, conditions, signoff sim arguments, benches (None: every block bench), input span
@@ -27,15 +28,12 @@ CROSSINGS = [
      MAIN_SPAN),
     ("ff_wcs", "ff, wcs resistors and capacitors, 1.2 V, 27 C", ["--corner", "ff_wcs"], None,
      MAIN_SPAN),
-    ("tt_half_iref", "tt, IREF 5 uA", ["--corner", "tt", "--at", "iref=5u"],
-     ["dac_settling", "tia_loop"], MAIN_SPAN),
     ("ss_cold_second", "second range (span 0.3 V, IREF 5 uA): ss, 1.08 V, 0 C, typical passives",
      ["--corner", "ss_cold", "--at", "span=0.3"], None, SECOND_SPAN),
     ("ff_hot_low_second", "second range (span 0.3 V, IREF 5 uA): ff, 1.08 V, 70 C, bcs passives",
      ["--corner", "ff_hot_low", "--at", "span=0.3"], None, SECOND_SPAN),
 ]
-CORNER_OF = {"tt_half_iref": "tt", "ss_cold_second": "ss_cold",
-             "ff_hot_low_second": "ff_hot_low"}
+CORNER_OF = {"ss_cold_second": "ss_cold", "ff_hot_low_second": "ff_hot_low"}
 
 
 def budgets(span):

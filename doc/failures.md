@@ -56,7 +56,18 @@ holds 0.18 V across it at 72 uA.
 
 **Phase margin 48 degrees with plain Miller compensation.** The right-half-plane zero of the Miller
 capacitor sat near the crossover. A nulling rppd resistor in series with the capacitor moved it
-out. tia_loop now gives 74.6 (fast) to 79.3 (slow) degrees.
+out. tia_loop then read 74.6 (fast) to 79.3 (slow) degrees, figures of a loop formula whose current
+ratio had the wrong sign (next entry).
+
+**Phase margin 56.7 to 59.3 degrees (tia_loop, IREF 4.5 to 11.2 uA, every corner).** With the
+current ratio of the double injection of the right sign, the TIA missed its 60 degree row, worst with
+the source array on and IREF 4.5 uA. The array's 31.5 sub-units then flow out through the feedback
+resistor, leave the class-A output pmos a fifth of its 40 uA, and its pole falls towards the
+crossover. A larger feedback capacitor (0.45 to 0.9 pF) added at most 1.2 degrees. Fix: the nulling
+resistor at about 13 kohm puts the zero below that pole, and the Miller capacitor at about 1.35 pF
+lowers the crossover to 4.2 to 19 MHz: 71.7 (tt), 73.6 (slow) and 69.5 degrees (fast). The second
+range's settling at slow and 4.5 uA went from 0.095 to 0.137 LSB, under its 0.25 LSB budget; a
+19 kohm resistor alone gave 72.7 degrees at fast but crossovers up to 43 MHz, and was not kept.
 
 ## Whole channel and benches
 
