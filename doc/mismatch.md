@@ -9,7 +9,7 @@ stays in every CI run.
 
 ## Result
 
-Run at commit 5d8e2c7's circuits (the bias of the second range's wake-up and the TIA's mended
+Run on the circuits of commit bc8425a (the bias of the second range's wake-up and the TIA's mended
 compensation), on 2026-12-23, as `signoff sim crossings/crossings.toml dac_static --corner tt --at
 span=0.3 --samples 40 -j 7 --out build/narrow_mismatch`. Every seed ran to its end. The view is the
 extracted DAC core with the bias and the TIA as schematics (signoff's words: "Schematic of bias,
