@@ -58,9 +58,10 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q model/tests
 
-# one whole-channel run at tt: two conversions of input level $(LEVEL) (1 to 6) after power-down release
+# one whole-channel run at tt: two conversions of input level $(LEVEL) (1 to 8) after power-down
+# release; SPAN=0.3 converts in the second range
 main: deps ctrl layout
-	signoff sim signoff/delsar.toml channel --corner tt --at level=$(LEVEL) --out build/main
+	signoff sim signoff/delsar.toml channel --corner tt --at level=$(LEVEL) $(if $(SPAN),--at span=$(SPAN)) --out build/main
 	@grep -h "^conversion [12]:" build/main/spec/channel/*/run.log
 
 clean:

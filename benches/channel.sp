@@ -93,9 +93,7 @@ xlv LV DV DVDD 0 sg13g2_inv_1
 * rshunt: at the slow corner (cold, 1.08 V) the power-down operating point that starts the run,
 * with the buffers' cores cut off by their headers, failed every gmin and source stepping; 1 Tohm
 * from each node gives the floating nodes a value (on the 0.5 pF hold node a time constant of 0.5 s)
-* xtrtol: ngspice cuts the truncation tolerance from 7 to 1 once an XSPICE device is in; 7 is what
-* every block bench runs with, and a conversion then takes a third less time with the same code
-.options method=gear reltol=1e-4 klu rshunt=1e12 xtrtol=7
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 save v(dv) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(trk) v(lat) v(xdut.vh) i(vdd)
 tran 5n $&tstopc

@@ -3,7 +3,9 @@
 delsar is a 6-bit, 160 kS/s successive-approximation ADC hard macro in IHP SG13G2 (sg13_lv devices,
 1.2 V) for an implantable neural-recording chip. It converts one single-ended, time-multiplexed
 input of 0.3 to 0.9 V (one LSB is 9.375 mV) from a 2.56 MHz clock, 16 cycles a conversion, and
-powers down between recording bursts with a defined wake-up.
+powers down between recording bursts with a defined wake-up. A second input range of 0.45 to 0.75 V
+(VMID plus or minus 150 mV, one LSB 4.6875 mV) is selected by the reference current alone: IREF at
+5 uA instead of 10 uA halves every sub-unit's current, and with it every bias of the macro.
 
 Its DAC is a power-gated bipolar current DAC. A PMOS source array and an NMOS sink array of
 half-LSB sub-units, biased by wide-swing cascode mirrors, are switched off rather than steered when a
@@ -46,25 +48,30 @@ latch). A SystemVerilog controller on sg13g2_stdcell runs the conversion.
 |---|---|---|
 | AVDD, AVSS | supply | analog supply, 1.08 to 1.32 V |
 | DVDD, DVSS | supply | controller supply, at the same voltage as AVDD |
-| VIN | input | multiplexed input, 0.3 to 0.9 V, from a source of up to 10 kOhm |
+| VIN | input | multiplexed input, 0.3 to 0.9 V (0.45 to 0.75 V in the second range), from a source of up to 10 kOhm |
 | VMID | input | mid-rail reference, 0.6 V nominal, trimmed at each corner; no DC current |
-| IREF | input | reference current, 10 uA nominal, sunk by the macro, trimmed; opened in power-down |
+| IREF | input | reference current, 10 uA nominal (5 uA in the second range), sunk by the macro, trimmed; opened in power-down |
 | CLK | input | 2.56 MHz clock, 50% duty |
 | PD | input | power-down, high to power down; asynchronous |
-| D[5:0] | output | code, offset binary (0 at 0.3 V, 63 at 0.9 V); loaded at R9 |
+| D[5:0] | output | code, offset binary (0 at the bottom of the range, 63 at its top); loaded at R9 |
 | DV | output | data valid, high for one cycle from R9 |
 
 ## Operating conditions
 
-| quantity | range |
-|---|---|
-| supply AVDD = DVDD | 1.08 to 1.32 V (1.2 V typical) |
-| temperature | 0 to 70 C |
-| input range | 0.3 to 0.9 V; inputs beyond it give code 0 or 63 |
-| input source | 10 kOhm, edges of 20 ns or slower |
-| clock | 2.56 MHz (16 cycles a conversion, 160 kS/s) |
-| IREF | 10 uA nominal, trimmed at each corner (9.5 to 10.7 uA in the runs below) |
-| VMID | 0.6 V nominal, trimmed at each corner (0.597 to 0.601 V in the runs below) |
+| quantity | main range | second range |
+|---|---|---|
+| supply AVDD = DVDD | 1.08 to 1.32 V (1.2 V typical) | the same |
+| temperature | 0 to 70 C | the same |
+| input range | 0.3 to 0.9 V; inputs beyond it give code 0 or 63 | 0.45 to 0.75 V |
+| LSB | 9.375 mV | 4.6875 mV |
+| input source | 10 kOhm, edges of 20 ns or slower | the same |
+| clock | 2.56 MHz (16 cycles a conversion, 160 kS/s) | the same |
+| IREF | 10 uA nominal, trimmed at each corner (9 to 11.2 uA) | 5 uA nominal, trimmed at each corner (4.5 to 5.6 uA) |
+| VMID | 0.6 V nominal, trimmed at each corner | the same |
+
+The range is a setting of the reference current alone; no pin, register or switch selects it, and
+the timing, the code and the controller are the same in both. The trims of the sign-off run are in
+the results below.
 
 The corners of the sign-off runs are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs resistors,
 capacitors and HBTs) and fast (ff, 1.32 V, 70 C, bcs passives).
@@ -117,11 +124,15 @@ untrimmed figures. The benches and the model trim at each corner from the static
 1. Drive the DAC to levels 0 and 63 (each array at magnitude 31 with its half unit on) and read
    VDAC; scale IREF by LSB / ((V63 - V0) / 63), which makes the mean step one LSB, since the
    arrays' currents follow IREF. Repeat once: the TIA's bias follows IREF too.
-2. Read levels 0, 31, 32 and 63 and move VMID by the mean of their errors from their ideal places,
-   0.3 V + (c + 0.5) LSB; the levels follow VMID one for one.
+2. Move VMID by the mean of the errors of levels 0, 31, 32 and 63 from their ideal places,
+   VMID + (c - 31.5) LSB, read in the second gain step; the levels follow VMID one for one, and
+   their mean moves by microvolts with the last, small gain step, since they lie symmetric about
+   mid-rail.
 
-The conversion bench (`model/conversion.py`) runs these steps on the transistors, and the model
-(`model/converter.py`, `Converter.trimmed`) on its own levels. The macro has no test mode that drives
+The LSB is that of the range (span / 64). The conversion bench (`model/conversion.py`) runs these
+steps on the transistors, reads the trimmed levels once more, with each array's b4 level (15 and
+48) for the decision rows, and the model (`model/converter.py`, `Converter.trimmed`) runs them on
+its own levels. The macro has no test mode that drives
 the DAC from outside, so on a part the same two settings are found from the converter's own
 transitions: IREF sets the distance between the 0 to 1 and the 62 to 63 transitions to 61 LSB, and
 VMID centres them on 0.3 V + 0.5 LSB and 0.3 V + 62.5 LSB. That procedure was not simulated here.
