@@ -141,43 +141,77 @@ VMID centres them on 0.3 V + 0.5 LSB and 0.3 V + 62.5 LSB. That procedure was no
 
 Each row's figure at each corner, its view, and the run that made it. "extracted" means a bench with
 the drawn DAC core extracted by Magic (capacitance only) and every other analog block as its
-schematic, all on transistors; in the whole-channel rows the controller acts as its synthesised
-gate-level netlist in Icarus (d_cosim). "model" is `model/converter.py` with the block parameters
-that the model bench simulates at the same corner. Rows marked CI come from `.ci/run` of commit
-f3c2f24 on a clean clone (`signoff run signoff/delsar.toml`, SIGNOFF PASS, 19.5 minutes on 8
-cores); rows marked records from `make records` at commit f42ff80 (`doc/records.md`); rows marked
-offset from `make comparator-offset` at commit f42ff80's comparator (`doc/comparator_offset.md`).
+schematic, all on transistors; signoff reports these rows as met on the schematic, since the bias
+and the TIA are not drawn yet. In the whole-channel rows the controller acts as its synthesised
+gate-level netlist in Icarus (d_cosim); the macro row simulates `delsar` with the controller's
+transistors. "model" is `model/converter.py` with the block parameters that the model bench
+simulates at the same corner. Rows marked CI come from `signoff run signoff/delsar.toml` in the
+`.ci/run` of commit 14af122 on a clean clone, in which every row was met except one run: the main
+range's level 7 at fast stopped with 'timestep too small' under `xtrtol=7`, which the whole-channel
+deck has since given up; without it that run converted exactly (`signoff sim`, commit 5aaf80b).
+Rows marked records come from `make records` at commit f42ff80 (`doc/records.md`), before the
+bias, buffer and TIA changes of the second range; rows marked offset from `make comparator-offset`
+(`doc/comparator_offset.md`); the second range's mismatch from `make narrow-dnl-mismatch`
+(`doc/mismatch.md`).
+
+### Main range (0.3 to 0.9 V, IREF 10 uA nominal)
 
 | figure | limit | tt | slow | fast | view | run |
 |---|---|---|---|---|---|---|
-| DNL, 64 static levels | at most 0.6 LSB | 0.016 | 0.013 | 0.028 | extracted | CI |
+| DNL, 64 static levels | at most 0.6 LSB | 0.017 | 0.014 | 0.028 | extracted | CI |
 | DNL over 40 mismatch seeds, share at most 0.8 LSB | at least 0.95 | 1 (40 of 40) | | | extracted | CI |
-| INL, 64 static levels (stretch) | at most 0.5 LSB | 0.11 | 0.05 | 0.37 | extracted | CI |
-| trimmed conversion, six levels, worst error | at most 1 LSB | 0 | 0 | 1 (level 4: 35 for 34) | extracted | CI |
+| INL, 64 static levels (stretch) | at most 0.5 LSB | 0.11 | 0.06 | 0.38 | extracted | CI |
+| trimmed conversion, six levels, worst error | at most 1 LSB | 0 | 0 | 0 | extracted | CI |
+| decision margin, inputs 0.25 LSB either side of each b4 level | 0 LSB | 0 | 0 | 0 (level 7: see above) | extracted | CI |
 | untrimmed conversion, six levels, two frames | at most 1 LSB | 0 | | | extracted | CI |
-| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.027 | 0.031 | 0.102 | extracted | CI |
+| the macro, `delsar` with the controller's transistors, code 42, two frames | 0 LSB | 0 (42, 42) | | | schematic, DAC core extracted | CI |
+| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.027 | 0.030 | 0.023 | extracted | CI |
 | first DV after power-down release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted | CI |
-| wake-up of the DAC and TIA to 0.25 LSB | (3 us budget) | 1.48 us | 1.88 us | 1.84 us | extracted | records |
-| active power, analog supply, six levels | at most 300 uW | 126 to 148 | | | extracted | CI |
-| power-down current, AVDD plus IREF pin | at most 200 nA | 3.5 | 1.0 | 70.2 | extracted | records (fast also CI) |
-| TIA phase margin | at least 60 deg | 88.3 | 89.8 | 86.5 | extracted | CI |
-| hold disturbance, six levels | (0.1 LSB budget) | 0.0032 LSB | 0.0026 LSB | 0.0055 LSB | extracted | CI |
-| model DNL against the static levels | at most 0.15 LSB | 0.017 | 0.016 | 0.019 | model, extracted | CI |
+| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 0.75 us | 0.67 us | 0.78 us | extracted | CI |
+| active power, analog supply, six levels | at most 300 uW | 135 to 157 | | | extracted | CI |
+| power-down current, AVDD plus IREF pin | at most 200 nA | | | 74.1 | extracted | CI |
+| TIA phase margin, IREF 4.5 to 11.2 uA | at least 60 deg | 71.7 | 73.6 | 69.5 | extracted | CI |
+| input buffer phase margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 74.4 | 68.5 | 70.8 | schematic | CI |
+| hold disturbance, eight levels | (0.1 LSB budget) | 0.0032 LSB | 0.0026 LSB | 0.0056 LSB | extracted | CI |
+| decision-path noise (.noise estimate) | (0.05 LSB budget, 469 uV) | 366 uV | 415 uV | 425 uV | schematic | CI |
+| model DNL against the static levels | at most 0.15 LSB | 0.017 | 0.017 | 0.020 | model, extracted | CI |
 | missing and non-monotonic codes, slow ramp, trimmed | 0 | 0 | 0 | 0 | model | CI |
 | SNDR, 1 kHz at -1 dBFS, 8192 points (stretch) | at least 35 dB | 36.6 | 36.5 | 36.3 | model | CI |
 | SNDR, 65,536 points / ENOB | | 36.6 dB / 5.78 | 36.5 dB / 5.77 | 36.3 dB / 5.73 | model | records |
-| input-referred noise (.noise estimate) | | 434 uV | 494 uV | 509 uV | model | records |
-| IREF and VMID trims | | 9.996 uA, 0.5997 V | 9.469 uA, 0.6003 V | 10.68 uA, 0.5974 V | extracted | CI |
+| IREF and VMID trims | | 9.995 uA, 0.5997 V | 9.469 uA, 0.6003 V | 10.68 uA, 0.5974 V | extracted | CI |
 | comparator offset over 40 mismatch seeds, sigma at 0.3 / 0.6 / 0.9 V | (none) | 2.4 / 2.3 / 3.8 mV | | | schematic | offset |
 | controller self-checking bench and reset test | 0 | 0, 0 | | | Icarus, RTL | CI |
 | controller routed: violations; worst slack with 5% derate | 0; at least 0 ns | 0; 0.507 ns slow library, 0.093 ns fast library | | | routed block | CI |
 
-The fast corner's level 4 lies 0.2 LSB below the 34 to 35 transition; the static INL bow at fast
-(0.37 LSB near mid-scale) leaves the trimmed levels there about 0.19 LSB off, and the code comes
-out one high, within the row. Planted faults, each caught in the CI run: a late b4 latch window in
-the RTL (logic bench, 6,516 misses), the TIA's Miller capacitor at a quarter (phase margin 52.8 deg
-at fast), one b4 sub-unit of each array on the b3 gate line in the layout (DNL 1 LSB) and the TIA's
-output source drawn for its rest current (model agreement 0.55 LSB at slow).
+### Second range (0.45 to 0.75 V, IREF 5 uA nominal)
+
+| figure | limit | tt | slow | fast | view | run |
+|---|---|---|---|---|---|---|
+| DNL, 64 static levels | at most 0.6 LSB | 0.024 | 0.022 | 0.030 | extracted | CI |
+| DNL over 40 mismatch seeds, share at most 0.8 LSB | at least 0.95 | 1 (40 of 40; median 0.21, p95 0.53, worst 0.56 LSB) | | | extracted | mismatch |
+| trimmed conversion, six levels, worst error | at most 1 LSB | 1 (level 4: 35 for 34) | 1 (level 4) | 1 (level 4) | extracted | CI |
+| decision margin, inputs 0.25 LSB either side of each b4 level | 0 LSB | 0 | 0 | 0 | extracted | CI |
+| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.077 | 0.093 | 0.069 | extracted | CI |
+| first DV after power-down release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted | CI |
+| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 1.07 us | 1.15 us | 1.10 us | extracted | CI |
+| active power, analog supply, level 3 | at most 300 uW | 72.9 | | | extracted | CI |
+| hold disturbance, eight levels | (0.1 LSB budget) | 0.0047 LSB | 0.0042 LSB | 0.0073 LSB | extracted | CI |
+| decision-path noise (.noise estimate) | (0.1 LSB budget, 469 uV) | 475 uV (0.101 LSB) | 474 uV | 557 uV (0.119 LSB) | schematic | CI |
+| model DNL against the static levels | at most 0.15 LSB | 0.021 | 0.022 | 0.024 | model, extracted | CI |
+| missing and non-monotonic codes; SNDR (model) | | 0; 36.3 dB | 0; 36.4 dB | 0; 36.1 dB | model | CI |
+| IREF and VMID trims | | 4.797 uA, 0.5996 V | 4.575 uA, 0.5999 V | 5.127 uA, 0.5983 V | extracted | CI |
+
+The TIA's and the buffers' phase margins hold both ranges, since their benches sweep IREF from 4.5
+to 11.2 uA. In the second range level 4 lies 0.2 LSB below the 34 to 35 transition, and the trimmed
+levels sit 0.09 to 0.18 LSB off their places there (`trimmed_level_error_lsb`), so it converts one
+code high at every corner, within the row. The decision-path noise of the second range sits at its
+budget at tt and over it at fast; it stands in `signoff/pending`.
+
+Planted faults, each caught in the CI run of 14af122: a late b4 latch window in the RTL (logic
+bench), the TIA's Miller capacitor at the feedback capacitor's size (tia_loop: 34 degrees at tt),
+the input buffers' nulling resistors left out (buffer_loop), one b4 sub-unit of each array on the b3
+gate line in the layout (DNL) and the TIA's output source drawn for its rest current (model
+agreement 0.55 LSB at slow).
 
 ## Curves
 
@@ -218,8 +252,8 @@ kit's stock OpenROAD flow, `flow/run_flow.sh`).
 
 ## Open items
 
-What is not met stands in `signoff/pending`, which CI prints:
-
-```
-comparator_offset            open: the comparator's offset over mismatch at tt (make comparator-offset, 40 of 40 seeds ran) has a sigma of 2.3 mV (0.24 LSB) at 0.6 V and 3.8 mV (0.40 LSB) at 0.9 V, worst 10.8 mV (1.15 LSB), after two recorded attempts that enlarged the input pairs, followers and latch pair (doc/comparator_offset.md); no row of the specification limits it, the static trim does not remove it, and the input buffers' own offset over mismatch is not measured yet
-```
+What is not met stands in `signoff/pending`, which CI prints: the comparator's offset over mismatch
+(`comparator_offset`), CI's time of 30 minutes (`ci_time`, `doc/runtime.md`), and the decision
+path's noise budget in the second range (`narrow_decision_noise`). The TIA, the bias, the
+comparator, the input buffers and the sample-and-hold are not drawn yet, so the rows that simulate
+them are met on their schematics.

@@ -66,3 +66,29 @@ With the controller co-simulated, a whole CI run took 24.1 minutes on 8 cores (c
 within the 30 that CI aims at. What is left is set by the rows: the 40 mismatch seeds and three
 corners of the static transfer, 18 trimmed conversions, six two-frame channel runs, the model
 bench at three corners and the reruns under the four faults.
+
+## The second input range
+
+The second range doubles the conversion bench's runs and adds its own static, settling, model and
+decision-margin runs, the macro bench adds one run of 16 minutes on one thread (two frames with the
+controller's 1,626 transistors), and the loop benches sweep three reference currents. The
+clean-clone `.ci/run` of commit 14af122 (empty HOME, 8 cores, alone on the machine but for its own
+runs) spent 2,879 s in the specification's rows of `signoff run signoff/delsar.toml`, against
+1,048 s at commit 2aa82ed, and its reruns under five faults followed. With every ngspice run on one
+thread, eight runs at a time took 2 to 2.6 minutes each for a 64-level static run that takes about
+1 minute alone; the 40 mismatch seeds of the main range took the first 14 minutes. The rows are
+dispatched in their order in the configuration, so the macro bench's row now stands before the
+second range's rows and runs beside them.
+
+What was tried to keep CI near 30 minutes with the second range:
+
+| attempt | bench, corner | before | after | kept |
+|---|---|---|---|---|
+| `xtrtol=7` in the whole-channel deck, the truncation tolerance that every block bench runs with | conversion, fast, span 0.3, level 8 | transient 224 s | 142 s, the same code, trims and first DV | no: in the clean-clone run of 14af122 the main range's level 7 at fast stopped with 'timestep too small' at 8.11 us; without it the same run ends with the exact code |
+| offset trim from the second gain run instead of a static run of its own (the trim points lie symmetric about mid-rail) | conversion, slow, span 0.3 | four static runs | three, IREF 4.5757 uA and VMID 0.59988 V as before | yes |
+| two of the four decision-margin inputs are conversion levels 2 and 5, placed on the measured b4 levels | conversion, every corner and range | 24 runs more | 12 runs more | yes |
+| the second range's 40 mismatch seeds out of CI (`make narrow-dnl-mismatch`) | dac_static, tt, span 0.3 | 40 runs | none in CI | yes |
+
+CI's 30 minutes are not reached: the rows of both ranges at three corners need some 50 conversion
+and channel transients, each 2 to 4 minutes on a loaded core, and the macro's one run of 16. The
+item stands in `signoff/pending` as `ci_time`; CI's own limit is 120 minutes.
