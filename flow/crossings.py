@@ -18,6 +18,8 @@ SECOND_SPAN = 0.3
 BLOCK_BENCHES = ["dac_static", "dac_settling", "tia_loop", "buffer_loop", "comparator",
                  "sample_hold"]
 OPTIONAL_BENCHES = {"hold_buffer": "benches/hold_buffer.sp"}
+# the loop benches sweep IREF over both ranges themselves, so the second range leaves them out
+SPAN_BENCHES = ["dac_static", "dac_settling", "comparator", "sample_hold", "hold_buffer"]
 
 # name, conditions, signoff sim arguments, benches (None: every block bench), input span
 CROSSINGS = [
@@ -29,9 +31,9 @@ CROSSINGS = [
     ("ff_wcs", "ff, wcs resistors and capacitors, 1.2 V, 27 C", ["--corner", "ff_wcs"], None,
      MAIN_SPAN),
     ("ss_cold_second", "second range (span 0.3 V, IREF 5 uA): ss, 1.08 V, 0 C, typical passives",
-     ["--corner", "ss_cold", "--at", "span=0.3"], None, SECOND_SPAN),
+     ["--corner", "ss_cold", "--at", "span=0.3"], SPAN_BENCHES, SECOND_SPAN),
     ("ff_hot_low_second", "second range (span 0.3 V, IREF 5 uA): ff, 1.08 V, 70 C, bcs passives",
-     ["--corner", "ff_hot_low", "--at", "span=0.3"], None, SECOND_SPAN),
+     ["--corner", "ff_hot_low", "--at", "span=0.3"], SPAN_BENCHES, SECOND_SPAN),
 ]
 CORNER_OF = {"ss_cold_second": "ss_cold", "ff_hot_low_second": "ff_hot_low"}
 

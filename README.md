@@ -3,7 +3,8 @@
 delsar is a 6-bit, 160 kS/s successive-approximation ADC hard macro in IHP SG13G2 (sg13_lv devices)
 for an implantable neural-recording chip. It converts one time-multiplexed input of 0.3 to 0.9 V
 (one LSB is 9.375 mV) from a 2.56 MHz clock, 16 cycles a conversion, and powers down between
-recording bursts. Its DAC is a power-gated bipolar current DAC: PMOS source and NMOS sink arrays of
+recording bursts. With IREF at 5 uA instead of 10 uA it converts a second range, 0.45 to 0.75 V
+(one LSB is 4.6875 mV), with no pin or register added. Its DAC is a power-gated bipolar current DAC: PMOS source and NMOS sink arrays of
 half-LSB sub-units, switched off rather than steered, feed a transimpedance amplifier. The first
 decision against mid-rail picks the sign, and the chosen array then searches five binary bits.
 Two alike unity-gain buffers stand at the comparator's inputs, one on the held input and one on the
@@ -94,9 +95,9 @@ layout in `doc/layout.md`.
 |---|---|---|
 | AVDD, AVSS | supply | analog supply, 1.08 to 1.32 V |
 | DVDD, DVSS | supply | controller supply, at the same voltage |
-| VIN | input | multiplexed input, 0.3 to 0.9 V |
+| VIN | input | multiplexed input, 0.3 to 0.9 V (0.45 to 0.75 V with IREF at 5 uA) |
 | VMID | input | mid-rail reference, 0.6 V nominal, trimmed |
-| IREF | input | reference current, 10 uA nominal, sunk by the macro, trimmed |
+| IREF | input | reference current, 10 uA nominal (5 uA for the second range), sunk by the macro, trimmed |
 | CLK | input | 2.56 MHz clock, 50% duty |
 | PD | input | power-down, high to power down |
 | D[5:0] | output | code, loaded with DV |
@@ -124,8 +125,11 @@ static transfer at codes 0, 31, 32 and 63. The trims of the runs above are in th
     make main      # builds the controller and converts input level 3 twice at tt; prints the codes
     make test      # installs the Python packages and passes the tests
 
-`make main LEVEL=n` converts level n (1 to 6). Outside CI, `make crossings` runs each block's
-shortest bench at the crossings of the specification's ranges (`doc/crossings.md`), `make
+`make main LEVEL=n` converts level n (1 to 8), and `make main SPAN=0.3` converts in the second
+range: every bench takes the range as its parameter `span` (0.6 or 0.3 V), from which the LSB and
+the nominal IREF follow. Outside CI, `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges, in both ranges (`doc/crossings.md`), `make
+narrow-dnl-mismatch` the second range's DNL over 40 mismatch seeds (`doc/mismatch.md`), `make
 comparator-offset` the comparator's offset over 40 mismatch seeds (`doc/comparator_offset.md`),
 `make layout` draws the DAC core into `build/layout/dac_core.gds` and `make layout-png` writes
 `doc/dac_core.png` from it, `make flow` takes the controller through the kit's stock OpenROAD flow
