@@ -71,6 +71,20 @@ range's settling at slow and 4.5 uA went from 0.095 to 0.137 LSB, under its 0.25
 
 ## Whole channel and benches
 
+**A decision-margin conversion stopped at fast (conversion, main range, level 7, clean-clone CI run
+of 14af122).** The whole-channel deck ran with `xtrtol=7`, ngspice's truncation tolerance without
+XSPICE devices, which had cut a conversion's transient by a third; the run stopped with 'timestep
+too small' at 8.11 us, at the latch of the last decision. Fix: the deck is back at the tolerance that
+ngspice sets with the co-simulated controller in; the same run and levels 7 and 8 in both ranges at
+fast then converted exactly.
+
+**Decision-path noise 560 uV (0.12 LSB of the second range) at tt (decision, in the model bench,
+span 0.3).** At half IREF the buffers' and the preamp's gm halve and their noise density rises,
+while the preamp's 55 kohm and 200 fF set the same band. The buffers' larger Miller capacitors,
+mended for their loop, narrowed their band: 475 uV at tt, 474 uV at slow, 557 uV at fast. Preamp
+loads of 400 fF instead of 200 fF, tried with the earlier buffers, gave 479 uV at tt and were not
+kept. The budget of 0.1 LSB (469 uV) is still missed and stands in `signoff/pending`.
+
 **Whole-channel runs stopped with 'timestep too small' at clock edges (channel and conversion,
 every corner).** The stop came at a clock edge, and the node that ngspice named was often elsewhere
 (the reference pin, the reference source). The controller alone showed it, so the cause was the
