@@ -216,7 +216,10 @@ agreement 0.55 LSB at slow).
 ## Curves
 
 Each plot is written by `make records` (`flow/records.py`) from the runs that `doc/records.md`
-names, with the commit and the date; the layouts by `make layout-png` and `make flow-png`.
+names, with the commit and the date; the layouts by `make layout-png` and `make flow-png`. The
+records are those of commit f42ff80, the main range before the bias, input buffers and TIA were
+mended for the second range; `make records` was not run again since, and covers the main range
+alone.
 
 **Static DNL and INL** of the 64 levels at each corner: the extracted DAC core with the TIA (solid)
 and the model from per-bit currents (dashed), untrimmed.
