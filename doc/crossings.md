@@ -10,13 +10,17 @@ them, outside CI, by `make crossings`.
 | ff_hot_low | ff | 1.08 V | 70 C | bcs | every block testbench |
 | ss_bcs | ss | 1.2 V | 27 C | bcs | every block testbench |
 | ff_wcs | ff | 1.2 V | 27 C | wcs | every block testbench |
-| tt_half_iref | tt | 1.2 V | 27 C | typical, IREF 5 uA instead of 10 uA | dac_settling, tia_loop |
+| ss_cold_second | ss | 1.08 V | 0 C | typical; second range, span 0.3 V, IREF 5 uA | dac_static, dac_settling, comparator, sample_hold, hold_buffer |
+| ff_hot_low_second | ff | 1.08 V | 70 C | bcs; second range, span 0.3 V, IREF 5 uA | dac_static, dac_settling, comparator, sample_hold, hold_buffer |
 
-The block testbenches are dac_static (bias, DAC core and TIA), dac_settling, tia_loop, comparator,
-sample_hold and hold_buffer. The corners are defined in `crossings/crossings.toml`, which includes
+The block testbenches are dac_static (bias, DAC core and TIA), dac_settling, tia_loop,
+buffer_loop, comparator, sample_hold and hold_buffer. The loop testbenches sweep IREF from 4.5 to
+11.2 uA themselves, so the second range's crossings leave them out; there the project's rows of
+that range (narrow_dnl, narrow_settling) are judged, and the budgets are taken in its LSB. The corners are defined in `crossings/crossings.toml`, which includes
 the sign-off configuration, so `signoff sim` itself judges every locked row that has no corner
 list (dnl, settling, tia_phase_margin and the stretch row inl) at these corners, with mismatch left
-out (`--samples 0`). Half IREF is set with `--at iref=5u`, which the decks take as `.param iref`.
+out (`--samples 0`). The second range is set with `--at span=0.3`, which the decks take as
+`.param span`, with the IREF and LSB that follow from it.
 The comparator, sample-and-hold and hold buffer testbenches have no row. Their figures are set
 against the design budgets of the architecture and marked "no row".
 
@@ -27,6 +31,11 @@ netlists in the last table: the DAC core is the extracted layout where the confi
 one, and every other block is its schematic.
 
 ## Results
+
+The main range's crossings below were run before the bias, the input buffers and the TIA were
+mended for the second range, and before the TIA loop's current ratio was given its right sign:
+their tia_loop figures read high (`doc/failures.md`), and they were not run again. The second
+range's crossings follow in their own section.
 
 | crossing | bench | figure | value | limit | status | run |
 |---|---|---|---|---|---|---|

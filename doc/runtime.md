@@ -80,6 +80,27 @@ thread, eight runs at a time took 2 to 2.6 minutes each for a 64-level static ru
 dispatched in their order in the configuration, so the macro bench's row now stands before the
 second range's rows and runs beside them.
 
+Run minutes of that run (`python3 flow/run_minutes.py build/signoff/delsar` in the clone; the model
+and fault figures include runs that shared the machine with other simulations in their last 25
+minutes, and the faults took 1,792 s, so the whole `signoff run` took 78 minutes):
+
+| bench | run minutes | longest | runs |
+|---|---|---|---|
+| conversion | 126.5 | 2.9 | 48 |
+| dac_static | 86.4 | 3.2 | 49 |
+| model | 82.6 | 23.5 | 9 |
+| faults (their own folders) | 39.1 | 29.8 | 5 |
+| channel | 24.5 | 3.7 | 7 |
+| macro | 13.5 | 13.5 | 1 |
+| tia_loop | 10.9 | 2.7 | 6 |
+| dac_settling | 9.0 | 1.6 | 6 |
+| buffer_loop | 2.6 | 0.5 | 6 |
+| flow, powerdown, logic | 2.7 | 2.4 | 4 |
+| all | 397.8 | 29.8 | 141 |
+
+The conversions of that run stepped with `xtrtol=7`; without it each conversion's transient takes
+about a half more, so a whole run is expected near 60 minutes alone on 8 cores.
+
 What was tried to keep CI near 30 minutes with the second range:
 
 | attempt | bench, corner | before | after | kept |
