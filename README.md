@@ -60,7 +60,7 @@ since its 40 static runs would lengthen CI further.
 | dnl (static, 64 levels) | at most 0.6 LSB | 0.017 | 0.014 | 0.028 | 0.024 | 0.022 | 0.030 | extracted |
 | dnl_mismatch (40 seeds, share within 0.8 LSB) | at least 0.95 | 1 (40 of 40) | | | 1 (40 of 40; p95 0.53 LSB), make target | | | extracted |
 | conversion, trimmed, six levels | at most 1 LSB | 0 | 0 | 0 | 1 (level 4) | 1 (level 4) | 1 (level 4) | extracted |
-| decision_margin, b4 level +- 0.25 LSB, first frame | 0 LSB | 0 | 0 | 0 (3 of 4 ran) | 0 | 0 | 0 | extracted |
+| decision_margin, b4 level +- 0.25 LSB, first frame | 0 LSB | 0 | 0 | 0 (level 7 from `signoff sim` at 5aaf80b) | 0 | 0 | 0 | extracted |
 | settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.027 | 0.030 | 0.023 | 0.077 | 0.093 | 0.069 | extracted |
 | wakeup, first DV after release | at most 10 us | 7.91 | 7.91 | 7.91 | 7.91 | 7.91 | 7.91 | extracted |
 | active_power (six levels; second range level 3) | at most 300 uW | 135 to 157 | | | 72.9 | | | extracted |
