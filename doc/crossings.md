@@ -151,6 +151,44 @@ The table is the output of `python3 flow/crossings.py`, from the runs named in i
 made on the working tree of this revision. The figures are from `signoff sim`; every block but the
 DAC core is its schematic.
 
+## Second range
+
+`python3 flow/crossings.py --cores 3 --only ss_cold_second,ff_hot_low_second` (the second range's
+crossings of `make crossings`) on the circuits of commit 441c4ef, 2026-12-23, on the schematics
+of the bias, TIA, buffers, comparator and sample-and-hold with the DAC core extracted. The machine
+was shared with other simulations, which changes no figure.
+
+| crossing | bench | figure | value | limit or budget | status |
+|---|---|---|---|---|---|
+| ss_cold_second | dac_static | dnl_lsb | 0.023 LSB | at most 0.6 LSB (row narrow_dnl) | met on the schematic |
+| ss_cold_second | dac_settling | error_lsb | 0.081 LSB | at most 0.5 LSB (row narrow_settling) | met on the schematic |
+| ss_cold_second | comparator | t_decide_ns | 12.8 ns | budget 20 ns | within budget |
+| ss_cold_second | comparator | wrong_decisions, search_misses | 0, 0 | budget 0 | within budget |
+| ss_cold_second | comparator | offset_mv | 0.18 mV | budget 0.47 mV (0.1 LSB) | within budget |
+| ss_cold_second | comparator | noise_uv | 388 uV rms | budget 469 uV (0.1 LSB) | within budget |
+| ss_cold_second | comparator | iavdd_ua | 9.75 uA | budget 25 uA | within budget |
+| ss_cold_second | sample_hold | track_error_lsb | 0.0003 LSB | budget 0.1 LSB | within budget |
+| ss_cold_second | sample_hold | pedestal_lsb | 0.296 LSB | budget 0.2 LSB | over budget |
+| ss_cold_second | sample_hold | droop_lsb, feedthrough_lsb | 0.003, 0.0002 LSB | budget 0.1 LSB | within budget |
+| ss_cold_second | hold_buffer | hold_disturbance_lsb | 0.0002 LSB | budget 0.1 LSB | within budget |
+| ss_cold_second | hold_buffer | offset_max_mv, noise_uv | 0.49 mV, 457 uV rms | no budget | no row |
+| ff_hot_low_second | dac_static | dnl_lsb | 0.034 LSB | at most 0.6 LSB (row narrow_dnl) | met on the schematic |
+| ff_hot_low_second | dac_settling | error_lsb | 0.071 LSB | at most 0.5 LSB (row narrow_settling) | met on the schematic |
+| ff_hot_low_second | comparator | t_decide_ns | 10.4 ns | budget 20 ns | within budget |
+| ff_hot_low_second | comparator | wrong_decisions | 0 | budget 0 | within budget |
+| ff_hot_low_second | comparator | iavdd_ua, hold_disturbance_lsb | 11.3 uA, 0.0039 LSB | budgets 25 uA, 0.1 LSB | within budget |
+| ff_hot_low_second | sample_hold | pedestal_lsb | 0.233 LSB | budget 0.2 LSB | over budget |
+| ff_hot_low_second | sample_hold | track_error, droop, feedthrough | 0.001, 0.004, 0.0003 LSB | budget 0.1 LSB | within budget |
+| ff_hot_low_second | hold_buffer | noise_uv | 545 uV rms | no budget | no row |
+
+At ff_hot_low_second the comparator's offset search and noise and the hold buffer's remaining
+figures had not finished when this record was written, so they are not given, and the script's
+own table for that crossing was not written.
+The sample-and-hold's pedestal, 1.39 mV at ss and 0 C, is 0.15 LSB of the main range and 0.30 LSB of
+the second (0.23 LSB at ff, 1.08 V, 70 C), over the plan's budget of 0.2 LSB of the second range. It is a shift of the held input
+that the static trim does not see; every conversion and decision-margin row of the second range is
+met with it at the slow corner. It stands in `signoff/pending`.
+
 ## Findings
 
 Every binding row is met at every crossing: dnl, settling and tia_phase_margin, and the stretch

@@ -75,8 +75,8 @@ range's settling at slow and 4.5 uA went from 0.095 to 0.137 LSB, under its 0.25
 of 14af122).** The whole-channel deck ran with `xtrtol=7`, ngspice's truncation tolerance without
 XSPICE devices, which had cut a conversion's transient by a third; the run stopped with 'timestep
 too small' at 8.11 us, at the latch of the last decision. Fix: the deck is back at the tolerance that
-ngspice sets with the co-simulated controller in; the same run and levels 7 and 8 in both ranges at
-fast then converted exactly.
+ngspice sets with the co-simulated controller in; every conversion level (1 to 8, both ranges) at
+fast and slow then ran to its end with the codes of the CI run (`signoff sim`, commit 5aaf80b).
 
 **Decision-path noise 560 uV (0.12 LSB of the second range) at tt (decision, in the model bench,
 span 0.3).** At half IREF the buffers' and the preamp's gm halve and their noise density rises,
