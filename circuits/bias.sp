@@ -41,7 +41,7 @@ XPBD IBD BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd
 * a b4 turn-on pulls VCN some 70 mV off its reservoir, which starves the sink references at slow
 * until the diodes restore it, so the diodes run several in parallel for a lower impedance
 XPCN VCN BP AVDD AVDD sg13_lv_pmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u $ 8 uA; short, since only the diode's vgs needs it: 16 um2 on BP
-XMCN VCN VCN AVSS AVSS sg13_lv_nmos w=2u l=8u ng=4 as=0.38p ad=0.38p ps=3.9u pd=3.9u $ four diodes: 0.095 LSB instead of 0.39 at 300 ns (slow, 4.5 uA)
+XMCN VCN VCN AVSS AVSS sg13_lv_nmos w=2u l=8u ng=4 as=0.38p ad=0.38p ps=3.9u pd=3.9u $ four diodes: 0.14 LSB instead of 0.39 at 300 ns (slow, 4.5 uA, with the TIA of 13 kohm and 1.35 pF)
 XMCP VCP NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ 4 uA: the reservoir settles in 2.2 us at 4.5 uA, slow, not 4.3
 XPCP VCP VCP AVDD AVDD sg13_lv_pmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ two diodes
 
