@@ -12,35 +12,14 @@ reservoirs (the kit's cap_cmim PCell, made by KLayout) sit on Metal5/TopMetal1 o
 """
 
 import argparse
-import datetime
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
 
-GRID = 0.005
-
-# kit layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-M1 = (8, 0)
-V1 = (19, 0)
-M2 = (10, 0)
-V2 = (29, 0)
-M3 = (30, 0)
-V3 = (49, 0)
-M4 = (50, 0)
-V4 = (66, 0)
-M5 = (67, 0)
-TV1 = (125, 0)
-TM1 = (126, 0)
-M3_PIN = (30, 2)
-M3_TEXT = (30, 25)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw import (ACTIV, CONT, GATPOLY, M1, M5, NWELL, PSD, TM1, TV1, Drawing,  # noqa: E402
+                  kit_pcell, mos, snap, write_gds)
 
 # Common-centroid assignment of both arrays, rows from top to bottom, columns left to right:
 # 0..5 the sub-unit's gate line GN/GP of that bit (0 is the half unit), s the spare, r a mirror
@@ -59,118 +38,6 @@ ARRAY_MAP = [
     "43555534",
     "34555543",
 ]
-
-
-def snap(v):
-    return round(v / GRID) * GRID
-
-
-class Drawing:
-    """A gdstk cell with the few primitives this core needs."""
-
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-
-    def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        if x1 - x0 < GRID or y1 - y0 < GRID:
-            raise ValueError(f"empty rectangle on {layer}: {x0} {y0} {x1} {y1}")
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    # Metal1 stubs at the minimum 0.16 width; a Via1 (0.19) gets Metal1 0.01 across and 0.05
-    # along the stub, and Metal2 0.005 across and 0.05 along the track
-    def m1_v(self, x, y0, y1, w=0.16):
-        self.rect(M1, x - w / 2, y0, x + w / 2, y1)
-
-    def via1(self, x, y):
-        self.rect(V1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.rect(M1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        self.rect(M2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-
-    def via2(self, x, y):
-        self.rect(V2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.rect(M2, x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-        self.rect(M3, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-
-    def stack12(self, x, y):
-        """Metal1 to Metal3 at one place, Metal2 no smaller than its minimum area."""
-        self.via1(x, y)
-        self.via2(x, y)
-        self.rect(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-    def stack35(self, x, y0, n):
-        """n Via3 over n Via4 in a column from Metal3 to Metal5, on one Metal4 bar."""
-        for i in range(n):
-            y = y0 + 0.6 * i
-            self.rect(V3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            self.rect(V4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            self.rect(M3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-            self.rect(M5, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-        self.rect(M4, x - 0.2, y0 - 0.2, x + 0.2, y0 + 0.6 * (n - 1) + 0.2)
-
-    def m2_h(self, y, x0, x1, w=0.2):
-        self.rect(M2, x0, y - w / 2, x1, y + w / 2)
-
-    def m3_v(self, x, y0, y1, w=0.4):
-        self.rect(M3, x - w / 2, y0, x + w / 2, y1)
-
-    def contacts_on(self, x0, y0, x1, y1):
-        """Contacts (0.16, 0.18 apart) in a row or column over a contacted area."""
-        nx = max(1, int((x1 - x0 - 0.16 + 0.18) / 0.34 + 1e-6))
-        ny = max(1, int((y1 - y0 - 0.16 + 0.18) / 0.34 + 1e-6))
-        sx = x0 + (x1 - x0 - (nx * 0.34 - 0.18)) / 2
-        sy = y0 + (y1 - y0 - (ny * 0.34 - 0.18)) / 2
-        for i in range(nx):
-            for j in range(ny):
-                cx, cy = sx + i * 0.34, sy + j * 0.34
-                self.rect(CONT, cx, cy, cx + 0.16, cy + 0.16)
-
-    def tap(self, x0, y0, x1, y1, p_type, skip=0.0):
-        """A substrate (p) or well (n) tie stripe: Activ, contacts and Metal1 over them. skip
-        leaves the stripe's ends free of contacts where it joins another stripe."""
-        self.rect(ACTIV, x0, y0, x1, y1)
-        if p_type:
-            self.rect(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-        if x1 - x0 > y1 - y0:
-            self.contacts_on(x0 + 0.07 + skip, y0 + 0.07, x1 - 0.07 - skip, y1 - 0.07)
-        else:
-            self.contacts_on(x0 + 0.07, y0 + 0.07 + skip, x1 - 0.07, y1 - 0.07 - skip)
-        self.rect(M1, x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
-
-    def label(self, text, x, y, w=0.4, h=0.4):
-        self.rect(M3_PIN, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=M3_TEXT[0], texttype=M3_TEXT[1]))
-
-
-def mos(d, x, y, w, l, gate_up, dsd=0.25):
-    """One transistor: Activ from (x, y), source contacts left, drain right, gate contact above
-    (gate_up) or below the Activ on a 0.30 poly head. Returns each terminal's Metal1 (x, y), from
-    where a stub continues. dsd, contact to gate, is 0.25 rather than the 0.11 minimum so that
-    the gate's stub and via pad keep 0.18 from the source's and drain's, running side by side."""
-    length = 0.07 + 0.16 + dsd + l + dsd + 0.16 + 0.07
-    d.rect(ACTIV, x, y, x + length, y + w)
-    gx0 = x + 0.23 + dsd
-    gx = gx0 + l / 2
-    head = max(l, 0.30)
-    if gate_up:
-        d.rect(GATPOLY, gx0, y - 0.18, gx0 + l, y + w + 0.07)
-        d.rect(GATPOLY, gx - head / 2, y + w + 0.07, gx + head / 2, y + w + 0.37)
-        d.rect(CONT, gx - 0.08, y + w + 0.14, gx + 0.08, y + w + 0.30)
-        d.m1_v(gx, y + w + 0.09, y + w + 0.35)
-        gate = (gx, y + w + 0.22)
-    else:
-        d.rect(GATPOLY, gx0, y - 0.07, gx0 + l, y + w + 0.18)
-        d.rect(GATPOLY, gx - head / 2, y - 0.37, gx + head / 2, y - 0.07)
-        d.rect(CONT, gx - 0.08, y - 0.30, gx + 0.08, y - 0.14)
-        d.m1_v(gx, y - 0.35, y - 0.09)
-        gate = (gx, y - 0.22)
-    sx = x + 0.15
-    dx = x + length - 0.15
-    for cx in (sx, dx):
-        d.contacts_on(cx - 0.08, y + 0.07, cx + 0.08, y + w - 0.07)
-        d.m1_v(cx, y + 0.12, y + w - 0.12)
-    return {"S": (sx, y + w / 2), "G": gate, "D": (dx, y + w / 2), "len": length}
 
 
 class Unit:
@@ -326,34 +193,8 @@ class Array:
 
 
 def make_cmim(build, klayout):
-    """The kit's cap_cmim PCell at 40 x 40 um, made alone by KLayout into its own GDS."""
-    out = build / "cmim_40x40.gds"
-    script = build / "cmim_40x40.py"
-    script.write_text(
-        "import pya\n"
-        "ly = pya.Layout()\n"
-        "ly.dbu = 0.001\n"
-        "lib = pya.Library.library_by_name('SG13_dev')\n"
-        "decl = lib.layout().pcell_declaration('cmim')\n"
-        "pv = {p.name: p.default for p in decl.get_parameters()}\n"
-        "pv.update({'w': '40u', 'l': '40u'})\n"
-        "pc = ly.create_cell('cmim', 'SG13_dev', pv)\n"
-        "top = ly.create_cell('cap_cmim_40x40')\n"
-        "top.insert(pya.CellInstArray(pc.cell_index(), pya.Trans()))\n"
-        "top.flatten(True)\n"
-        "top.write(" + repr(str(out)) + ")\n")
-    env = dict(os.environ)
-    env["KLAYOUT_PATH"] = str(Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
-    if out.exists():
-        out.unlink()
-    subprocess.run([klayout, "-zz", "-n", "sg13g2", "-r", str(script)], check=True, env=env)
-    if not out.exists():
-        raise SystemExit(f"KLayout wrote no {out}")
-    lib = gdstk.read_gds(str(out))
-    cells = [c for c in lib.cells if c.name == "cap_cmim_40x40"]
-    if len(cells) != 1:
-        raise SystemExit(f"{out}: no cell cap_cmim_40x40")
-    return cells[0]
+    """The kit's cap_cmim PCell at 40 x 40 um."""
+    return kit_pcell(build, klayout, "cmim", {"w": "40u", "l": "40u"}, "cap_cmim_40x40")
 
 
 class Strip:
@@ -572,10 +413,7 @@ def main():
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     top = build_core(out.parent, args.klayout)
-    lib = gdstk.Library("dac_core", unit=1e-6, precision=1e-9)
-    lib.add(top, *top.dependencies(True))
-    # a fixed date, so that the same script writes the same bytes
-    lib.write_gds(str(out), timestamp=datetime.datetime(2025, 1, 1))
+    write_gds(top, out)
     print(f"wrote {out}")
 
 
