@@ -31,7 +31,7 @@ layout: deps
 
 # the committed picture of the DAC core
 layout-png: layout
-	$(PYTHON_EXE) layout/dac_core_png.py build/layout/dac_core.gds doc/dac_core.png
+	$(PYTHON_EXE) layout/png.py build/layout/dac_core.gds doc/dac_core.png
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: layout

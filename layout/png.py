@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Picture of the drawn dac_core: the GDS rendered by KLayout with the kit's layer colours.
+"""Picture of a drawn block: its GDS rendered by KLayout with the kit's layer colours.
 
-    $PYTHON_EXE layout/dac_core_png.py build/layout/dac_core.gds doc/dac_core.png
+    $PYTHON_EXE layout/png.py build/layout/BLOCK.gds doc/BLOCK.png
 """
 
 import os
@@ -12,7 +12,7 @@ import klayout.lay as lay
 
 def main():
     if len(sys.argv) != 3:
-        raise SystemExit("usage: dac_core_png.py LAYOUT.gds OUT.png")
+        raise SystemExit("usage: png.py LAYOUT.gds OUT.png")
     gds, png = sys.argv[1:]
     lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view = lay.LayoutView()

@@ -3,10 +3,10 @@
 `layout/dac_core.py` draws the DAC core of `circuits/dac_core.sp` with gdstk on the kit's layers;
 only the two cascode-gate reservoirs are the kit's `cmim` PCell, which the script has KLayout make
 alone (40 x 40 um) into `build/layout/cmim_40x40.gds`. It writes `build/layout/dac_core.gds`, which
-is never committed; `layout/dac_core_png.py` renders that GDS into `doc/dac_core.png`.
+is never committed; `layout/png.py` renders that GDS into `doc/dac_core.png`.
 
     python3 layout/dac_core.py --out build/layout/dac_core.gds
-    $PYTHON_EXE layout/dac_core_png.py build/layout/dac_core.gds doc/dac_core.png
+    $PYTHON_EXE layout/png.py build/layout/dac_core.gds doc/dac_core.png
 
 ![dac_core layout](dac_core.png)
 
