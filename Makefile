@@ -25,13 +25,16 @@ flow:
 flow-png: flow
 	$(PYTHON_EXE) flow/layout_png.py build/flow/orfs/results/ihp-sg13g2/sar_ctrl/base/6_final.gds doc/sar_ctrl.png
 
-# the DAC core's GDS, which signoff/dac_core.toml and signoff/delsar.toml read (never committed)
+# the DAC core's and the TIA's GDS, which signoff/dac_core.toml, signoff/tia.toml and
+# signoff/delsar.toml read (never committed)
 layout: deps
 	$(PYTHON) layout/dac_core.py --out build/layout/dac_core.gds
+	$(PYTHON) layout/tia.py --out build/layout/tia.gds --sheet build/layout/tia_sheet.gds
 
-# the committed picture of the DAC core
+# the committed pictures of the drawn blocks
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/dac_core.gds doc/dac_core.png
+	$(PYTHON_EXE) layout/png.py build/layout/tia_sheet.gds doc/tia.png
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: layout

@@ -28,6 +28,7 @@ vlow LOW 0 0
 
 xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC IBH IBD bias
 xdac AVDD 0 SUM PEN LOW LOW LOW LOW PEN NEN LOW LOW LOW LOW NEN VBN VBP VCN VCP PD dac_core
+.include $ROOT/circuits/tia_top.sp
 xtia AVDD 0 SUM VMID VDAC IBT PD tia
 * VDAC loaded as in the top, by the comparator's buffer, itself loaded by the comparator
 xbd AVDD 0 VDAC VDB IBD PD hold_buffer

@@ -32,6 +32,7 @@ vp5 PEN5 0 0
 
 xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC IBH IBD bias
 xdac AVDD 0 SUM PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5 VBN VBP VCN VCP PD dac_core
+.include $ROOT/circuits/tia_top.sp
 xtia AVDD 0 SUM VMID VDAC IBT PD tia
 * VDAC's one load, the input of the comparator's buffer, draws no DC current: the static levels
 * need neither it nor the comparator

@@ -23,6 +23,7 @@ itest SUM 0 0
 xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC IBH IBD bias
 * every bit off: SUM carries the arrays' leakage, which belongs to the offset
 xdac AVDD 0 SUM LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW VBN VBP VCN VCP PD dac_core
+.include $ROOT/circuits/tia_top.sp
 xtia AVDD 0 SUM VMID VDAC IBT PD tia
 
 .options method=gear reltol=1e-4 noopiter

@@ -1,3 +1,6 @@
+* the tia joins its two drawn cells
+.include tia_top.sp
+
 .subckt delsar_analog AVDD AVSS VIN VMID IREF PD CMP LAT TRK PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1
 + NEN2 NEN3 NEN4 NEN5
 

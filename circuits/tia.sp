@@ -25,19 +25,11 @@ XM6 OUT IBIAS AVSS AVSS sg13_lv_nmos w=16u l=4u ng=16 as=2.9p ad=2.9p ps=24u pd=
 
 * miller compensation with nulling resistor
 XRZ O1 CZ AVSS rppd w=1u l=50u b=0 $ about 13 kohm: the zero lands in the left half-plane below the output pole, which falls when the source array leaves m5 a fifth of its current; 8 kohm gave 57 degrees at fast
-XCC CZ OUT cap_cmim w=30u l=30u $ about 1.35 pF: crossover 4.2 to 19 MHz with 69.5 to 73.6 degrees over IREF 4.5 to 11.2 uA (tia_loop, extracted DAC core)
-
-cw_o1 O1 AVSS 10f
+XCC CZ OUT cap_cmim w=30u l=30u $ about 1.35 pF: crossover 4.0 to 17 MHz with 66.7 to 70.6 degrees over IREF 4.5 to 11.2 uA (tia_loop, extracted DAC core and TIA)
 .ends tia_amp
 
 .subckt tia_feedback SUM VDAC AVSS
-* r = lsb / (2 sub-units), 9.375 kohm nominal
-XRF VDAC SUM AVSS rppd w=1u l=35u b=0
+* transimpedance = lsb / (2 sub-units), 9.375 kohm nominal
+XRF VDAC SUM AVSS rppd w=1u l=36.6u b=0 $ 9.47 kohm at tt, so that with the loop's 1% loss the transimpedance is 9.375 kohm; 35u gave 9.06 kohm
 XCF VDAC SUM cap_cmim w=12u l=12u $ about 0.2 pF: lead against the capacitance on SUM
 .ends tia_feedback
-
-.subckt tia AVDD AVSS SUM VMID VDAC IBIAS PD
-XA AVDD AVSS SUM VMID VDAC IBIAS PD tia_amp
-XF SUM VDAC AVSS tia_feedback
-cw_vdac VDAC AVSS 50f
-.ends tia
