@@ -208,6 +208,36 @@ stacked vias were drawn at the via enclosure only. They are now 0.4 um wide.
 **LVS could not start while circuits/dac_core.sp held its wire-load capacitors.** LVS refuses ideal
 elements; the drawn core now carries its own wiring, extracted, and the estimates are gone.
 
+## TIA layout
+
+**Transimpedance 8,970 ohm at tt, under the 9,094 ohm of its row (signoff/tia.toml,
+tia_static, schematic and extracted alike).** The feedback resistor at w = 1 um, l = 35 um is
+9.06 kohm at tt in the kit's rppd model, not the 9.375 kohm that its comment gave, and the loop's
+finite gain takes about 1% more. Fix: XRF at 36.6 um, 9.47 kohm, which gives 9,380 ohm on the
+extracted cells.
+
+**Miller capacitor's top plate open (lvs: CZ split in two).** The TopMetal1 strip to the nulling
+resistor started 29.67 um up the 30 um capacitor, but the PCell insets its top plate by 0.51 um, so
+the strip missed it. The strip now starts 1 um inside the capacitor's edge.
+
+**Metal3 under minimum area and a pin outside its metal (drc: M3.d, Pin.f_M3).** The via stack at
+the nulling resistor's CZ end and the AVSS pad of the feedback network had only their vias' Metal3,
+and the AVSS label's pin lay beyond it. Both now have a 0.4 um Metal3 pad under them.
+
+**Feedback network's dummies tied to AVSS only through the substrate (lvs).** The upper tie
+stripe, where the dummies' upper ends land, reached the AVSS port through the substrate alone.
+Metal1 at the left now joins the two stripes.
+
+**Phase margin 65.3 degrees at fast on the first drawing, against 69.4 with the TIA's schematic
+(tia_loop, fast, IREF 4.5 uA, source array on).** The drawn wiring put 36 fF on O1 and 57 fF on OUT,
+10 fF of it between them and 17 fF from OUT to IBIAS: m5's gate and drain stubs ran 4 um side by side
+from its 2 um row up to a channel set above the 5 um input pair, O1 and OUT had neighbouring tracks,
+and OUT ran beside IBIAS the whole length of the mirror channel. Removing the wiring on O1 alone gave 66.6
+degrees, on OUT alone 66.5 (the extracted netlist by hand). Fix: the PMOS devices hang from the input
+pair's upper edge, O1 takes the channel's first track with ML between it and OUT, TAIL lies between
+OUT and IBIAS, and the OUT trunk sits between the supplies and ends at the mirror channel: O1 22 fF,
+OUT 43 fF, 66.7 degrees at fast.
+
 ## Run time
 
 **The power-down bench simulated 20 us of a clocked controller (16 minutes).** The clock reaches

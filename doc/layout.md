@@ -142,3 +142,119 @@ Metal2 and Metal4 pads of the via stacks were under their minimum area (M2.d, M4
 stripes now leave their ends free of contacts where they join another, and the stacks' Metal2 and
 Metal4 are 0.4 um wide. The first LVS run could not start while the schematic still held its
 estimated wire loads, which are ideal capacitors; they were removed with this layout.
+
+# TIA layout
+
+`layout/tia.py` draws the TIA of `circuits/tia.sp` with gdstk as two leaf cells in one GDS,
+`build/layout/tia.gds`: `tia_amp` (the amplifier) and `tia_feedback` (the feedback network), the two
+cells that `benches/tia_loop.sp` opens the loop between. The rppd resistors and the cap_cmim
+capacitors are the kit's PCells, each made alone by KLayout; every transistor is drawn by the
+script. signoff takes each listed cell by its name out of the one GDS (`signoff extract
+signoff/tia.toml` matched both). The wrapper `tia`, which joins the two cells, is no listed cell:
+it lives in `circuits/tia_top.sp`, which the benches and `circuits/delsar.sp` include.
+
+    python3 layout/tia.py --out build/layout/tia.gds --sheet build/layout/tia_sheet.gds
+    $PYTHON_EXE layout/png.py build/layout/tia_sheet.gds doc/tia.png
+
+![tia layout](tia.png)
+
+The picture is the drawn GDS of both cells side by side (`--sheet`, a GDS for the picture only),
+from the script as committed: `tia_amp` left, `tia_feedback` right.
+
+## Floorplan of tia_amp
+
+The amplifier is 68.4 x 34.4 um (2,352 um2 as `signoff` measures it, the Miller capacitor included).
+
+- **Mirror rows** (bottom). Two NMOS rows at l = 4 um and one 1 um finger a gate face each other
+  across one Metal2 channel: the lower row holds 8 fingers of m6, 2 of mt and mb, the upper one 8
+  of m6 and 2 of mt, so m6 (16 fingers), mt (4) and mb (1) are the schematic's finger counts. Each
+  pair of fingers shares its drain; sources go to substrate-tie stripes under the lower row and
+  over the upper one (AVSS). The two rows carry the same net at the same place, so their drain and
+  gate stubs run straight across the channel into one track each (OUT, TAIL, IBIAS, with TAIL
+  between OUT and IBIAS).
+- **Upper row**, all contacted upwards into a second channel: the input pair, the two NMOS
+  power-down devices, then in one NWell the three PMOS power-down devices, the load mirror and the
+  output source m5 in 16 fingers of 2 um (the schematic's w = 32 um, ng = 16). The PMOS devices
+  hang from the input pair's upper edge, so their gate and drain stubs into the channel are short;
+  their sources cross the channel to a well-tie stripe (AVDD) above it. The channel's lowest track
+  is O1 (m5's gates), the next ML, which leaves m5's stretch empty, then OUT, so O1 and OUT do not
+  run side by side.
+- **Trunks.** Metal3 trunks on the right (TAIL, IBIAS, INP, INM, PD, AVSS, OUT, AVDD) join the two
+  channels and the tie stripes and carry the ports, labelled at the top edge; OUT sits between the
+  two supplies.
+- **Miller network.** The nulling resistor XRZ (rppd 1 x 50 um) lies as one straight body along
+  the top, its O1 end on a Metal3 trunk straight up from the input pair's O1 drain. The Miller
+  capacitor XCC (30 x 30 um) sits on Metal5 and TopMetal1 over the right half; its bottom plate
+  is OUT, on the OUT trunk through a via stack, and its top plate reaches the resistor's CZ end on
+  TopMetal1 and a Metal5 island.
+
+## Floorplan of tia_feedback
+
+The feedback network is 20.6 x 41.1 um (846 um2). The feedback resistor XRF (rppd 1 x 36.6 um) is
+one straight body between two dummy strips, the same rppd PCell 1 um away on each side, whose both
+ends run on Metal1 to substrate-tie stripes above and below (AVSS), joined on Metal1 at the left.
+The lead capacitor XCF (12 x 12 um, top plate VDAC, bottom plate SUM) sits beside the resistor's
+middle; the resistor's ends reach it on Metal3. LVS drops the two dummies as shorted devices.
+
+## Matching
+
+- The input pair is ABBA, two fingers of 5 um a device (w = 10 um), with a dummy finger at each
+  end whose gate and both diffusions are on ML; m1 and m2 share the centroid, and O1 has the one
+  middle drain, so less diffusion than ML.
+- The load mirror is ABBA alike (two fingers of 2 um a device), dummies at both ends on ML.
+- m6, mt and mb are all 1 um fingers at l = 4 um in two rows of the same pitch, closed by dummy
+  fingers on AVSS (and, beside mb, on IBIAS); mb sits at the end of the lower row, so the mirror
+  ratios of mt and m6 to mb keep a gradient's share over half a row.
+- m5 has a dummy finger on AVDD at each end.
+- The feedback resistor's dummies make its edges see the same neighbours on both sides.
+
+## Results
+
+`signoff run signoff/tia.toml -j 2` (DRC, LVS, extraction with capacitance only, the row on the
+TIA alone at tt, the planted fault) ends in `SIGNOFF PASS`:
+
+- DRC: zero errors in the kit's KLayout deck in both cells (density and antenna rules not run).
+- LVS: both cells match uniquely. In tia_amp 60 transistors are drawn (33 NMOS, 27 PMOS); the 10
+  dummy fingers drop out as shorted devices, the fingers merge into the schematic's devices, and
+  XRZ and XCC match. In tia_feedback XRF and XCF match and the two dummy strips drop out.
+- Extraction: 180 fF of wiring in tia_amp (`tia_amp.wiring_fF`), O1 22 fF and OUT 43 fF of it,
+  4.1 fF between them; 28 fF in tia_feedback (SUM 5.5 fF, VDAC 4.8 fF).
+- Row `tia_transimpedance` (bench `layout/tia_static.sp`: the extracted amplifier and feedback
+  network alone, IBIAS fed 2.5 uA by a PMOS mirror of 10 uA, VMID held at 0.6 V, the slope of VDAC
+  over test currents of 4 uA either way drawn out of SUM): 9,380 ohm at tt, extracted (limit
+  9,375 ohm within 3%, tt only: at slow and fast IREF's trim takes the rppd spread).
+
+The converter's rows with the TIA extracted: `signoff/delsar.toml` gives tia_amp and tia_feedback
+their layout. Each figure below is from `signoff sim signoff/delsar.toml BENCH` on commit 5012ac7's
+circuits and layout, one corner a run, with the DAC core and the TIA extracted and the bias still
+its schematic (so signoff reports them as met on the schematic); the schematic figures are the
+README's, with the DAC core extracted and XRF still 35 um long.
+
+| row (bench, parameters) | corner | extracted TIA | schematic TIA | limit |
+|---|---|---|---|---|
+| tia_phase_margin (tia_loop, IREF 4.5 to 11.2 uA) | tt | 68.8 deg | 71.7 deg | at least 60 deg |
+| tia_phase_margin (tia_loop) | slow | 70.6 deg | 73.6 deg | at least 60 deg |
+| tia_phase_margin (tia_loop) | fast | 66.7 deg | 69.5 deg | at least 60 deg |
+| narrow_dnl (dac_static, span 0.3, `--samples 0`) | tt | 0.023 LSB | 0.024 LSB | 0.6 LSB |
+| inl, stretch (dac_static, span 0.3) | tt | 0.213 LSB | | 0.5 LSB |
+| narrow_settling (dac_settling, span 0.3, both arrays) | slow | 0.099, 0.100 LSB | 0.093 LSB | 0.5 LSB |
+
+The worst phase margin is at IREF 4.5 uA with the source array full on, where m5 keeps a fifth of
+its current, at every corner; the crossover runs from 4.0 to 17 MHz. With XRF at 36.6 um and the
+TIA as its schematic the same fast run gave 69.4 deg, so the drawn cells cost about 2.7 deg there;
+the figure stays above the design budget of 65 deg.
+
+## Planted faults
+
+- `tests/faults/short_feedback_resistor.patch` (signoff/tia.toml) draws XRF a tenth short, 32.94
+  um. Checked by hand: the patch applies (`patch -p1 --dry-run`), and tia_static at tt on the
+  patched, rebuilt and extracted cells printed 8,440 ohm, under the row; the faults check of the
+  run above caught it. LVS refuses it too (`signoff run --only lvs` on a patched copy: XRF is
+  L = 36.6 in the schematic and 32.94 in the layout), since the drawn length of a straight rppd
+  is compared.
+- `tests/faults/small_miller_cap.patch` (signoff/delsar.toml) now draws XCC at 12 um in the
+  layout as well as the schematic, and rebuilds the GDS: tia_loop at tt on a patched copy gave
+  30.0 deg.
+- `tests/faults/narrow_tia_source.patch` (signoff/delsar.toml) draws m5 in 4 fingers (8 um) in
+  both, and rebuilds the GDS; the patched cells match in LVS (`signoff extract`); its row, the
+  model bench's model_agreement, was not run by hand.
