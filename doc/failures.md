@@ -230,13 +230,13 @@ Metal1 at the left now joins the two stripes.
 
 **Phase margin 65.3 degrees at fast on the first drawing, against 69.4 with the TIA's schematic
 (tia_loop, fast, IREF 4.5 uA, source array on).** The drawn wiring put 36 fF on O1 and 57 fF on OUT,
-10 fF of it between them and 17 fF from OUT to IBIAS: m5's gate and drain stubs ran 4 um side by side
-from its 2 um row up to a channel set above the 5 um input pair, O1 and OUT had neighbouring tracks,
-and OUT ran beside IBIAS the whole length of the mirror channel. Removing the wiring on O1 alone gave 66.6
-degrees, on OUT alone 66.5 (the extracted netlist by hand). Fix: the PMOS devices hang from the input
-pair's upper edge, O1 takes the channel's first track with ML between it and OUT, TAIL lies between
-OUT and IBIAS, and the OUT trunk sits between the supplies and ends at the mirror channel: O1 22 fF,
-OUT 43 fF, 66.7 degrees at fast.
+10 fF of it between them and 17 fF from OUT to IBIAS: m5's gate and drain stubs ran 4 um side by
+side from its 2 um row up to a channel set above the 5 um input pair, O1 and OUT had neighbouring
+tracks, and OUT ran beside IBIAS the whole length of the mirror channel. Removing the wiring on O1
+alone gave 66.6 degrees, on OUT alone 66.5 (the extracted netlist by hand). Fix: the PMOS devices
+hang from the input pair's upper edge, O1 takes the channel's first track with ML between it and
+OUT, TAIL lies between OUT and IBIAS, and the OUT trunk sits between the supplies and ends at the
+mirror channel: O1 22 fF, OUT 43 fF, 66.7 degrees at fast.
 
 ## Run time
 
