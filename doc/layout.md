@@ -238,11 +238,16 @@ README's, with the DAC core extracted and XRF still 35 um long.
 | narrow_dnl (dac_static, span 0.3, `--samples 0`) | tt | 0.023 LSB | 0.024 LSB | 0.6 LSB |
 | inl, stretch (dac_static, span 0.3) | tt | 0.213 LSB | | 0.5 LSB |
 | narrow_settling (dac_settling, span 0.3, both arrays) | slow | 0.099, 0.100 LSB | 0.093 LSB | 0.5 LSB |
+| dnl (dac_static, `--samples 0`) | slow, fast | 0.014, 0.028 LSB | 0.014, 0.028 LSB | 0.6 LSB |
+| inl, stretch (dac_static) | slow, fast | 0.054, 0.375 LSB | 0.06, 0.38 LSB | 0.5 LSB |
+| narrow_dnl (dac_static, span 0.3) | slow, fast | 0.021, 0.029 LSB | 0.022, 0.030 LSB | 0.6 LSB |
 
 The worst phase margin is at IREF 4.5 uA with the source array full on, where m5 keeps a fifth of
 its current, at every corner; the crossover runs from 4.0 to 17 MHz. With XRF at 36.6 um and the
 TIA as its schematic the same fast run gave 69.4 deg, so the drawn cells cost about 2.7 deg there;
-the figure stays above the design budget of 65 deg.
+the figure stays above the design budget of 65 deg. The longer feedback resistor leaves the static
+levels at slow (1.08 V, wcs rppd, IREF untrimmed), where the output source has the least headroom,
+as they were.
 
 ## Planted faults
 
