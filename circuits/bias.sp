@@ -17,16 +17,24 @@ XPPC VCP PDB AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 * the gate line BP sets the wake-up: its diode charges it with 1 uA at 5 uA of IREF, so the
 * outputs that need no exact ratio are short, and BP carries 250 um2 of gate instead of 580
 
+* the nmos mirror is self-cascoded: each long finger stands under an 8/1 um finger on the same
+* gate, so its drain sits 0.13 to 0.21 V up whether the output is at 0.35 or 0.8 V; plain long
+* fingers carried up to 12% over their ratio at half IREF (weak inversion), since BP and VBP sit
+* twice as high as the diode
+
 * reference diode, 10 uA, five fingers
-XMR NR NR AVSS AVSS sg13_lv_nmos w=10u l=8u ng=5 as=1.9p ad=1.9p ps=14.4u pd=14.4u $ 1 uA/um: vgs 0.42 V, leaves the series switch its drop
+XMR NRX NR AVSS AVSS sg13_lv_nmos w=10u l=8u ng=5 as=1.9p ad=1.9p ps=14.4u pd=14.4u $ 1 uA/um: vgs 0.42 V, leaves the series switch its drop
+XMRK NR NR NRX AVSS sg13_lv_nmos w=40u l=1u ng=5 as=13.6p ad=13.6p ps=83.4u pd=83.4u $ 32 times the long finger's w/l; at 4/0.5 um short-channel effects undid the cascode
 
 * turnaround to the pmos mirrors, 2 uA
-XMT BP NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT BPX NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTK BP NR BPX AVSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XPT BP BP AVDD AVDD sg13_lv_pmos w=8u l=8u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u $ 0.25 uA/um: vsg 0.54 V, headroom at 1.08 V
 
 * dac references, 4 uA each (eight sub-units)
 XPN VBN BP AVDD AVDD sg13_lv_pmos w=16u l=8u ng=8 as=3.1p ad=3.1p ps=22u pd=22u $ twice the turnaround: 4 uA
-XMP VBP NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ two of the reference's ten fingers: 4 uA
+XMP VBPX NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ two of the reference's ten fingers: 4 uA
+XMPK VBP NR VBPX AVSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
 
 * tia and comparator, 2.5 uA each
 XPBT IBT BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ the squares of five long fingers in 13 um2 of gate, not 80: 2.5 uA, 0.5 to 1.6% under the long ratio
@@ -42,10 +50,8 @@ XPBD IBD BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd
 * until the diodes restore it, so the diodes run several in parallel for a lower impedance
 XPCN VCN BP AVDD AVDD sg13_lv_pmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u $ 8 uA; short, since only the diode's vgs needs it: 16 um2 on BP
 XMCN VCN VCN AVSS AVSS sg13_lv_nmos w=2u l=8u ng=4 as=0.38p ad=0.38p ps=3.9u pd=3.9u $ four diodes: 0.14 LSB instead of 0.39 at 300 ns (slow, 4.5 uA, with the TIA of 13 kohm and 1.35 pF)
-XMCP VCP NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ 4 uA: the reservoir settles in 2.2 us at 4.5 uA, slow, not 4.3
+XMCP VCPX NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ 4 uA: the reservoir settles in 2.2 us at 4.5 uA, slow, not 4.3
+XMCK VCP NR VCPX AVSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
 XPCP VCP VCP AVDD AVDD sg13_lv_pmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ two diodes
 
-* estimated wire loads
-cw_bp BP AVSS 40f
-cw_nr NR AVSS 40f
 .ends bias
