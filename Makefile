@@ -25,13 +25,16 @@ flow:
 flow-png: flow
 	$(PYTHON_EXE) flow/layout_png.py build/flow/orfs/results/ihp-sg13g2/sar_ctrl/base/6_final.gds doc/sar_ctrl.png
 
-# the DAC core's GDS, which signoff/dac_core.toml and signoff/delsar.toml read (never committed)
+# the drawn blocks' GDS, which their own configurations and signoff/delsar.toml read (never
+# committed)
 layout: deps
 	$(PYTHON) layout/dac_core.py --out build/layout/dac_core.gds
+	$(PYTHON) layout/bias.py --out build/layout/bias.gds
 
-# the committed picture of the DAC core
+# the committed pictures of the drawn blocks
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/dac_core.gds doc/dac_core.png
+	$(PYTHON_EXE) layout/png.py build/layout/bias.gds doc/bias.png
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: layout

@@ -24,7 +24,7 @@ XPPC VCP PDB AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * reference diode, 10 uA, five fingers
 XMR NRX NR AVSS AVSS sg13_lv_nmos w=10u l=8u ng=5 as=1.9p ad=1.9p ps=14.4u pd=14.4u $ 1 uA/um: vgs 0.42 V, leaves the series switch its drop
-XMRK NR NR NRX AVSS sg13_lv_nmos w=40u l=1u ng=5 as=13.6p ad=13.6p ps=83.4u pd=83.4u $ 32 times the long finger's w/l; at 4/0.5 um short-channel effects undid the cascode
+XMRK NR NR NRX AVSS sg13_lv_nmos w=40u l=1u ng=5 as=13.6p ad=13.6p ps=83.4u pd=83.4u $ 32 times the long finger's w/l; a 4/0.5 um top of the same ratio left 5.7% (short-channel effects)
 
 * turnaround to the pmos mirrors, 2 uA
 XMT BPX NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

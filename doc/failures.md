@@ -44,6 +44,21 @@ their former current. VDAC now settles in 1.2 us (slow, 4.5 uA; 1.1 us at fast a
 (slow, IREF 4.5 uA, level 3, more nodes saved) every bias line now lies within 0.3 mV of its final
 value 2.3 us after the release, VCP last; VCN had still been 3.3 mV off at the first sign latch.
 
+**Bias outputs up to 11.8% over their ratio to IREF (layout/bias_currents.sp on the schematic, tt,
+slow and fast, IREF 10 and 5 uA).** The row bias_ratio allows 5%. The schematic gave 8.5% at tt,
+4.5% at slow and 11.8% at fast, worst at 5 uA and nearly alike on all six outputs. The NMOS mirror
+on NR set it. Its reference diode sits at 0.30 to 0.45 V while the turnaround XMT and the VBP sink
+XMP drive BP and VBP at 0.7 to 0.8 V, and a 2/8 um finger at 0.5 uA (weak inversion) carried about
+2.3% more per 100 mV of drain. Longer fingers (a 2/24 um pair still 4.6% apart between 0.3 and
+0.7 V of drain at fast) and self-cascodes with short tops (4/0.5 um, 5.7%) were not enough, and a
+stacked cascode diode put the IREF pin at 1.05 V at slow. Fix: every NR finger stands under an
+8/1 um finger on the same gate, in the reference too, so the long fingers' drains sit 0.13 to
+0.21 V up in every branch and the IREF pin stays one vgs high. The worst error is now 2.2% at tt,
+2.1% at slow and 2.7% at fast, schematic and extracted alike. The accurate VBN and VBP uncover a
+gain difference of some 1.2% between the DAC's source and sink arrays, which the former bias had
+partly offset, so the static INL grew from 0.11 to 0.21 LSB at tt and from 0.38 to 0.47 LSB at
+fast (dac_static, stretch row, limit 0.5 LSB).
+
 ## TIA
 
 **The TIA unbiased in the first top netlist.** Its IBIAS pin was left unconnected, so the amplifier
@@ -207,6 +222,12 @@ stacked vias were drawn at the via enclosure only. They are now 0.4 um wide.
 
 **LVS could not start while circuits/dac_core.sp held its wire-load capacitors.** LVS refuses ideal
 elements; the drawn core now carries its own wiring, extracted, and the estimates are gone.
+
+## Bias layout
+
+**A lone middle-node track under Metal2's minimum area (signoff/bias.toml, drc: M2.d).** The
+turnaround's self-cascode has one finger, so the track that joins its middle nodes was only a via
+pad long. Such a track is now 0.8 um long.
 
 ## Run time
 
