@@ -142,3 +142,129 @@ Metal2 and Metal4 pads of the via stacks were under their minimum area (M2.d, M4
 stripes now leave their ends free of contacts where they join another, and the stacks' Metal2 and
 Metal4 are 0.4 um wide. The first LVS run could not start while the schematic still held its
 estimated wire loads, which are ideal capacitors; they were removed with this layout.
+
+# bias layout
+
+`layout/bias.py` draws the mirror bias of `circuits/bias.sp` with gdstk, through the steps of
+`layout/draw.py`, and writes `build/layout/bias.gds` (never committed); `layout/png.py` renders it
+into `doc/bias.png`. `make layout` builds both blocks' GDS and `make layout-png` both pictures.
+
+    python3 layout/bias.py --out build/layout/bias.gds
+    $PYTHON_EXE layout/png.py build/layout/bias.gds doc/bias.png
+
+![bias layout](bias.png)
+
+The picture is the drawn GDS (not an extraction), from the script as committed.
+
+## Floorplan
+
+The bias is 199.3 x 32.7 um (6,526 um2 as `signoff` measures it). It holds four rows, one gate
+line each, from the bottom:
+
+| row | devices (fingers) | well and tie | switches at the row's right end |
+|---|---|---|---|
+| VCN | XMCN (4 x 0.5/8 um) | substrate-tie stripe (AVSS) | XMPC, XMPR, XMPI, XMS |
+| NR | XMR/XMRK (5), XMT/XMTK (1), XMP/XMPK (2), XMCP/XMCK (2), each a 2/8 um finger under an 8/1 um cascode | substrate-tie stripe (AVSS) | none |
+| BP | XPT (4) and XPN (8) at 2/8 um, XPBT, XPBC, XPBH, XPBD (2 each) at 2/3.2 um, XPCN (4) at 2/2 um | NWell, well-tie stripe (AVDD) | XPPB, XPPI |
+| VCP | XPCP (2 x 2/8 um) | NWell, well-tie stripe (AVDD) | XPPC |
+
+Every finger is one contacted transistor, source left and drain right, so the current runs the same
+way in every finger of a row. The self-cascoded NR fingers are one Activ each, narrow (2 um) under
+the long gate and wide (8 um) under the short one, with the middle node contacted between the two
+gates. Each row has a tied-off dummy finger at both ends, the size of the row's long fingers, with
+its source, gates and drain on the rail. Sources on the rail drop to the tie stripe below the row
+in Metal1, and every other terminal rises to a Metal2 track above the row. The tracks of nets that
+leave the row run to the right into 15 Metal3 trunks (AVSS, NR, VCN, IREF, PD, PDB, VBP, VCP, BP,
+VBN, IBT, IBC, IBH, IBD, AVDD), where the ports are labelled at the top edge. The middle nodes of the
+self-cascoded devices (NRX, BPX, VBPX, VCPX) each join their own fingers on a track within the NR
+row. Each tie stripe reaches its rail trunk in Metal1 and a via stack.
+
+## Matching
+
+The fingers of each gate line are interdigitated in one row, and each row's map reads the same from
+both ends, so a linear gradient along the row moves every device of the row alike:
+
+    NR:  P R C R T R R C R P
+    BP:  N t T k c N N h k T d N N d T k h N N c k T t N
+
+In the NR row, R is the reference XMR, T the turnaround XMT, P the DAC's VBP sink XMP and C the
+source of VCP, XMCP. The reference's five fingers are spread over the row; P and C are symmetric
+pairs, and the single turnaround finger sits beside the centre, 0.6 of a finger pitch (6.7 um) from the
+reference's centroid. In the BP row, T is the reference XPT, N the DAC's VBN source XPN, t c h d
+the block biases and k the source of VCN; every device has an even count and its centroid on the
+row's centre. The ratios of the long devices are counts of equal fingers (VBN 8 to 4 on BP, VBP 2
+to 5 on NR). The block biases are short (l=3.2u), so their ratio to XPT is one of gate squares and
+not a count of fingers.
+
+The schematic keeps `ng=` for the fingered devices. LVS merges the drawn fingers of a device in
+parallel and compares its total width and its length, so XMR (w=10u, ng=5) matches five 2 um
+fingers, and the extracted netlist, which the rows simulate, holds each finger as its own device.
+
+## Results
+
+`signoff run signoff/bias.toml -j 2` (DRC, LVS, extraction with capacitance only, the row on the
+block alone at tt, slow and fast) ends in `SIGNOFF PASS`:
+
+- DRC: zero errors in the kit's KLayout deck (density rules not run, antenna rules not run).
+- LVS: the netlists match uniquely (Magic and netgen), 24 devices after parallel fingers merge and
+  19 nets; the dummies drop out as shorted devices.
+- Extraction: 689 fF of wiring capacitance over the bias (`bias.wiring_fF`). NR carries 144 fF and
+  BP 108 fF (39 fF of it to VBN), against the 40 fF that the estimated loads cw_nr and cw_bp gave
+  each; both are small beside the lines' gate capacitance. The estimates are gone from the schematic.
+- Row `bias_ratio` (bench `layout/bias_currents.sp`: the extracted bias alone, IREF from a pmos
+  mirror, VBN and VBP into the DAC core's eight reference sub-units with their cascodes, IBT, IBC,
+  IBH and IBD into the TIA's, comparator's and buffers' bias diodes), worst |I/IREF / ratio - 1| of
+  the six outputs at IREF 10 and 5 uA, extracted:
+
+| corner | IREF 10 uA | IREF 5 uA | worst (row, max 5%) |
+|---|---|---|---|
+| tt | 1.30% (VBN) | 2.24% (VBN) | 2.24% |
+| slow | 2.05% (IBH, IBD) | 1.21% (VBN) | 2.05% |
+| fast | 1.92% (VBN) | 2.74% (VBN) | 2.74% |
+
+The schematic gives the same figures to the second decimal. Before the NMOS mirror was
+self-cascoded, the schematic gave 8.5% at tt, 4.5% at slow and 11.8% at fast, all at 5 uA (see
+`doc/failures.md`).
+
+The converter's benches on the extracted bias: `signoff/delsar.toml` gives bias its layout, so
+dac_static and dac_settling below ran on the extracted bias and DAC core with the TIA, buffer and
+comparator as schematics. The other two columns ran on scratch copies of the project at commit
+3b5be28 (the bias drawn nowhere): the former bias schematic, and the self-cascoded bias schematic.
+
+| row (bench, run) | corner | former schematic | new schematic | extracted | limit |
+|---|---|---|---|---|---|
+| dnl (dac_static) | tt | 0.0172 LSB | 0.0202 LSB | 0.0202 LSB | 0.6 LSB |
+| inl, stretch (dac_static) | tt | 0.111 LSB | 0.213 LSB | 0.213 LSB | 0.5 LSB |
+| dnl (dac_static) | fast | 0.0278 LSB | | 0.0304 LSB | 0.6 LSB |
+| inl, stretch (dac_static) | fast | 0.377 LSB | | 0.474 LSB | 0.5 LSB |
+| narrow_dnl (dac_static, span 0.3) | tt | 0.0236 LSB | 0.0273 LSB | 0.0273 LSB | 0.6 LSB |
+| narrow_dnl (dac_static, span 0.3) | fast | 0.0301 LSB | | 0.0331 LSB | 0.6 LSB |
+| dnl_mismatch (dac_static, 40 seeds) | tt | | | 40 of 40 within 0.8 LSB; median 0.132, p95 0.269, worst 0.308 LSB | 95% within 0.8 LSB |
+| narrow_settling (dac_settling, span 0.3) | slow | 0.093 LSB | 0.093 to 0.102 LSB | 0.104 to 0.123 LSB | 0.5 LSB |
+
+The dac_static runs at tt are `signoff sim signoff/delsar.toml dac_static --corner tt` (the
+extracted column, which also ran the 40 mismatch seeds) and the same with `--samples 0` (the
+schematic columns); the fast ones `--corner fast --samples 0`. The settling runs are
+`signoff sim signoff/delsar.toml dac_settling --corner slow --at span=0.3`; its two figures are
+the two arrays.
+
+The 40 mismatch seeds draw the mismatch of the extracted bias's fingers as well as the core's;
+the clean-clone run of 673583c, on the bias schematic, gave a median of 0.17, a 95th percentile of
+0.41 and a worst of 0.46 LSB. Their INL ranged from 0.08 to 1.00 LSB (no row on it).
+
+The INL grew with the circuit, not with the drawing: the self-cascoded and the extracted bias give
+the same figures. It is the bow of a gain difference between the source and the sink array. At tt
+the step of the source half is 1.36% smaller than the sink half's, against 0.63% with the former
+bias. The former bias fed VBP 0.55% more than VBN (4.6 and 4.1% over their ratio); the new one feeds
+both within 0.2% of each other, which uncovers the arrays' own difference of some 1.2%.
+
+A hand-run of the wake-up deck `benches/dac_wakeup.sp` at slow, span 0.3 and IREF 4.5 uA (its
+deck assembled from the settling runs' cells, not a signoff row) put VDAC within 0.25 LSB of its
+level 0.77 us after the release on the extracted bias, and 0.81 us on the former schematic. The
+self-cascodes add 80 um2 of gate to NR, which IREF charges, and none to BP.
+
+## Development failures of the drawing
+
+The first DRC run found one error: the Metal2 track of the turnaround's middle node, which joins a
+single finger, was under Metal2's minimum area (M2.d). A row's lone middle-node track is now 0.8 um
+long. LVS matched at its first run.
