@@ -1,4 +1,14 @@
-# dac_core layout
+# Layout
+
+Three analog blocks are drawn, each by one short gdstk script in `layout/` through the shared
+steps of `layout/draw.py`: the DAC core, the TIA (amplifier and feedback network) and the mirror
+bias. Each has its own configuration of kind analog (`signoff/dac_core.toml`, `signoff/tia.toml`,
+`signoff/bias.toml`: DRC, LVS, extraction and one row on the block alone), and
+`signoff/delsar.toml` simulates their extracted netlists in every bench that holds them. The
+sample-and-hold, the input buffers and the comparator are schematics still. `make layout` writes
+every block's GDS under `build/layout/` (never committed), `make layout-png` the pictures.
+
+## dac_core layout
 
 `layout/dac_core.py` draws the DAC core of `circuits/dac_core.sp` with gdstk on the kit's layers;
 only the two cascode-gate reservoirs are the kit's `cmim` PCell, which the script has KLayout make
@@ -12,7 +22,7 @@ is never committed; `layout/png.py` renders that GDS into `doc/dac_core.png`.
 
 The picture is the drawn GDS (not an extraction), from the script as committed.
 
-## Floorplan
+### Floorplan
 
 The core is 129.7 x 80.1 um (10,382 um2 as `signoff` measures it).
 
@@ -45,7 +55,7 @@ The core is 129.7 x 80.1 um (10,382 um2 as `signoff` measures it).
   LVS drops them as shorted devices. The spare sub-unit of each array is drawn as the schematic
   has it, its cascode gate on the rail.
 
-## Common-centroid assignment
+### Common-centroid assignment
 
 The same map places both arrays (rows top to bottom; `r` reference, `s` spare, a digit the bit of
 the sub-unit's gate line, 0 being the half unit):
@@ -76,7 +86,7 @@ mirrored about both centre lines into the other three quadrants. So:
 The script prints no check of the map: LVS is what holds the number of sub-units on each gate line
 to the schematic.
 
-## Results
+### Results
 
 `signoff run signoff/dac_core.toml` (DRC, LVS, extraction with capacitance only, the row on the
 block alone at tt, slow and fast) ends in `SIGNOFF PASS`:
@@ -124,7 +134,7 @@ LSB, against 0.017 and 0.109 LSB without mismatch. In the CI run above the row d
 The whole-channel benches (channel, conversion, powerdown) ran on the extracted core in the same
 CI run; their figures are in the README.
 
-## Planted fault
+### Planted fault
 
 `tests/faults/b4_unit_on_b3_line.patch` changes one digit of the map: one sub-unit of bit 4 gets
 bit 3's gate line, in both arrays, as a slip in typing the map would. LVS refuses it (checked with
@@ -134,7 +144,7 @@ configuration the dnl row catches it (the faults of the CI run above: 3 of 3 cau
 (`patch --dry-run -p1`), and dac_static at tt on the patched, rebuilt and extracted core printed
 dnl_lsb = 1 (the step into bit 4 is zero: 32 sub-units on either side of it) and inl_lsb = 0.61.
 
-## Development failures of the drawing
+### Development failures of the drawing
 
 The first DRC run of the script found 7 kinds of error: contacts of the tie ring's corners and of
 the reference-row tie stripe where it meets the ring overlapped (Cnt.b, CntB.*, M1.c1), and the
@@ -143,7 +153,7 @@ stripes now leave their ends free of contacts where they join another, and the s
 Metal4 are 0.4 um wide. The first LVS run could not start while the schematic still held its
 estimated wire loads, which are ideal capacitors; they were removed with this layout.
 
-# TIA layout
+## TIA layout
 
 `layout/tia.py` draws the TIA of `circuits/tia.sp` with gdstk as two leaf cells in one GDS,
 `build/layout/tia.gds`: `tia_amp` (the amplifier) and `tia_feedback` (the feedback network), the two
@@ -161,7 +171,7 @@ it lives in `circuits/tia_top.sp`, which the benches and `circuits/delsar.sp` in
 The picture is the drawn GDS of both cells side by side (`--sheet`, a GDS for the picture only),
 from the script as committed: `tia_amp` left, `tia_feedback` right.
 
-## Floorplan of tia_amp
+### Floorplan of tia_amp
 
 The amplifier is 68.4 x 34.4 um (2,352 um2 as `signoff` measures it, the Miller capacitor included).
 
@@ -188,7 +198,7 @@ The amplifier is 68.4 x 34.4 um (2,352 um2 as `signoff` measures it, the Miller 
   is OUT, on the OUT trunk through a via stack, and its top plate reaches the resistor's CZ end on
   TopMetal1 and a Metal5 island.
 
-## Floorplan of tia_feedback
+### Floorplan of tia_feedback
 
 The feedback network is 20.6 x 41.1 um (846 um2). The feedback resistor XRF (rppd 1 x 36.6 um) is
 one straight body between two dummy strips, the same rppd PCell 1 um away on each side, whose both
@@ -196,7 +206,7 @@ ends run on Metal1 to substrate-tie stripes above and below (AVSS), joined on Me
 The lead capacitor XCF (12 x 12 um, top plate VDAC, bottom plate SUM) sits beside the resistor's
 middle; the resistor's ends reach it on Metal3. LVS drops the two dummies as shorted devices.
 
-## Matching
+### Matching
 
 - The input pair is ABBA, two fingers of 5 um a device (w = 10 um), with a dummy finger at each
   end whose gate and both diffusions are on ML; m1 and m2 share the centroid, and O1 has the one
@@ -208,7 +218,7 @@ middle; the resistor's ends reach it on Metal3. LVS drops the two dummies as sho
 - m5 has a dummy finger on AVDD at each end.
 - The feedback resistor's dummies make its edges see the same neighbours on both sides.
 
-## Results
+### Results
 
 `signoff run signoff/tia.toml -j 2` (DRC, LVS, extraction with capacitance only, the row on the
 TIA alone at tt, the planted fault) ends in `SIGNOFF PASS`:
@@ -249,7 +259,7 @@ the figure stays above the design budget of 65 deg. The longer feedback resistor
 levels at slow (1.08 V, wcs rppd, IREF untrimmed), where the output source has the least headroom,
 as they were.
 
-## Planted faults
+### Planted faults
 
 - `tests/faults/short_feedback_resistor.patch` (signoff/tia.toml) draws XRF a tenth short, 32.94
   um. Checked by hand: the patch applies (`patch -p1 --dry-run`), and tia_static at tt on the
@@ -264,11 +274,11 @@ as they were.
   both, and rebuilds the GDS; the patched cells match in LVS (`signoff extract`); its row, the
   model bench's model_agreement, was not run by hand.
 
-# bias layout
+## bias layout
 
 `layout/bias.py` draws the mirror bias of `circuits/bias.sp` with gdstk, through the steps of
 `layout/draw.py`, and writes `build/layout/bias.gds` (never committed); `layout/png.py` renders it
-into `doc/bias.png`. `make layout` builds both blocks' GDS and `make layout-png` both pictures.
+into `doc/bias.png`. `make layout` builds every drawn block's GDS and `make layout-png` their pictures.
 
     python3 layout/bias.py --out build/layout/bias.gds
     $PYTHON_EXE layout/png.py build/layout/bias.gds doc/bias.png
@@ -277,7 +287,7 @@ into `doc/bias.png`. `make layout` builds both blocks' GDS and `make layout-png`
 
 The picture is the drawn GDS (not an extraction), from the script as committed.
 
-## Floorplan
+### Floorplan
 
 The bias is 199.3 x 32.7 um (6,526 um2 as `signoff` measures it). It holds four rows, one gate
 line each, from the bottom:
@@ -300,7 +310,7 @@ VBN, IBT, IBC, IBH, IBD, AVDD), where the ports are labelled at the top edge. Th
 self-cascoded devices (NRX, BPX, VBPX, VCPX) each join their own fingers on a track within the NR
 row. Each tie stripe reaches its rail trunk in Metal1 and a via stack.
 
-## Matching
+### Matching
 
 The fingers of each gate line are interdigitated in one row, and each row's map reads the same from
 both ends, so a linear gradient along the row moves every device of the row alike:
@@ -321,7 +331,7 @@ The schematic keeps `ng=` for the fingered devices. LVS merges the drawn fingers
 parallel and compares its total width and its length, so XMR (w=10u, ng=5) matches five 2 um
 fingers, and the extracted netlist, which the rows simulate, holds each finger as its own device.
 
-## Results
+### Results
 
 `signoff run signoff/bias.toml -j 2` (DRC, LVS, extraction with capacitance only, the row on the
 block alone at tt, slow and fast) ends in `SIGNOFF PASS`:
@@ -384,7 +394,7 @@ deck assembled from the settling runs' cells, not a signoff row) put VDAC within
 level 0.77 us after the release on the extracted bias, and 0.81 us on the former schematic. The
 self-cascodes add 80 um2 of gate to NR, which IREF charges, and none to BP.
 
-## Development failures of the drawing
+### Development failures of the drawing
 
 The first DRC run found one error: the Metal2 track of the turnaround's middle node, which joins a
 single finger, was under Metal2's minimum area (M2.d). A row's lone middle-node track is now 0.8 um
