@@ -25,7 +25,7 @@ DAC's output, so that the hold capacitor never supplies the comparator's gate ch
                         SUM                 +-------------------------------------------+   |   |   |
                  +-------+--------+                     PEN[5:0] NEN[5:0]                    |   |  CLK
                  | DAC core: P    |<---------------------------------------------------------+   |
-                 | and N arrays   |  (drawn and extracted)                                        PD
+                 | and N arrays   |  (DAC core, TIA and bias drawn)                               PD
                  +-------^--------+
                          | mirror and cascode bias
   IREF --------> +----------------+
@@ -35,20 +35,21 @@ DAC's output, so that the hold capacitor never supplies the comparator's gate ch
 
 ## Results
 
-Figures from `signoff run signoff/delsar.toml` in the `.ci/run` of commit 14af122 on a clean clone
-with an empty HOME, 8 cores. Every row was met except one run: the main range's decision-margin
-input at level 7 stopped at fast with 'timestep too small' at 8.11 us, 0.2 us before its strobe,
-so `decision_margin` printed 11 of its 12 values (each 0). That run and its corner stepped with
-ngspice's truncation tolerance of 7 in the whole-channel decks, which the deck has since given up
-(`doc/runtime.md`). `signoff run signoff/dac_core.toml` ended SIGNOFF PASS. Corners: tt (1.2 V,
-27 C), slow (ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives). Every analog
-block is transistors; the DAC core is the drawn layout, extracted by Magic (capacitance only), and
-every other block its schematic ("extracted" below: signoff reports these rows as met on the
-schematic, since the bias and the TIA are not drawn yet). In the whole-channel benches the
-controller acts as its synthesised gate-level netlist on the kit's cell models, in Icarus through
-d_cosim; the macro bench simulates `delsar` itself with the controller's transistors. "model" is the
-Python model with block parameters that the model bench simulates at the same corner. The full
-table, with each run, is in the [datasheet](doc/datasheet.md).
+Figures from `signoff run signoff/delsar.toml` in the `.ci/run` of commit 6d9c292 on a clean clone
+with an empty HOME, 8 cores: every row met, faults 5 of 5 caught, SIGNOFF PASS; the configurations
+of the drawn blocks (`signoff/dac_core.toml`, `signoff/tia.toml`, `signoff/bias.toml`) ended SIGNOFF
+PASS in the same run, with zero DRC errors and an LVS match on each. Corners: tt (1.2 V, 27 C), slow
+(ss, 1.08 V, 0 C, wcs passives) and fast (ff, 1.32 V, 70 C, bcs passives). Every analog block is
+transistors. The DAC core, the TIA and the mirror bias are drawn and simulated as the netlists that
+Magic extracts (capacitance only); the sample-and-hold, the input buffers and the comparator are
+still schematics. "extracted" in the table is a row whose bench simulates only drawn blocks, which
+signoff reports as met; "extracted, with schematics" is a row whose bench also simulates an undrawn
+block (the comparator and its buffer load VDAC in the settling and loop benches), which signoff
+reports as met on the schematic. In the whole-channel benches the controller acts as its
+synthesised gate-level netlist on the kit's cell models, in Icarus through d_cosim; the macro bench
+simulates `delsar` itself with the controller's transistors. "model" is the Python model with block
+parameters that the model bench simulates at the same corner. The full table, with each run, is in
+the [datasheet](doc/datasheet.md).
 
 The second input range, 0.45 to 0.75 V (one LSB 4.6875 mV), is selected by IREF alone (5 uA
 nominal). Its rows are the project's own (`signoff/delsar.toml`), each the specification's row in
@@ -57,37 +58,48 @@ since its 40 static runs would lengthen CI further.
 
 | row | limit | main range: tt | slow | fast | second range: tt | slow | fast | view |
 |---|---|---|---|---|---|---|---|---|
-| dnl (static, 64 levels) | at most 0.6 LSB | 0.017 | 0.014 | 0.028 | 0.024 | 0.022 | 0.030 | extracted |
-| dnl_mismatch (40 seeds, share within 0.8 LSB) | at least 0.95 | 1 (40 of 40) | | | 1 (40 of 40; p95 0.53 LSB), make target | | | extracted |
-| conversion, trimmed, six levels | at most 1 LSB | 0 | 0 | 0 | 1 (level 4) | 1 (level 4) | 1 (level 4) | extracted |
-| decision_margin, b4 level +- 0.25 LSB, first frame | 0 LSB | 0 | 0 | 0 (level 7 from `signoff sim` at 5aaf80b) | 0 | 0 | 0 | extracted |
-| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.027 | 0.030 | 0.023 | 0.077 | 0.093 | 0.069 | extracted |
-| wakeup, first DV after release | at most 10 us | 7.91 | 7.91 | 7.91 | 7.91 | 7.91 | 7.91 | extracted |
-| active_power (six levels; second range level 3) | at most 300 uW | 135 to 157 | | | 72.9 | | | extracted |
-| pd_current, AVDD plus IREF pin | at most 200 nA | | | 74.1 | | | | extracted |
-| function_typical, untrimmed, six levels, two frames | at most 1 LSB | 0 | | | | | | extracted |
-| macro_typical, `delsar` with the controller's transistors, two frames | 0 LSB | 0 | | | | | | schematic, DAC core extracted |
-| tia_phase_margin, IREF 4.5 to 11.2 uA | at least 60 deg | 71.7 | 73.6 | 69.5 | (same run) | | | extracted |
-| buffer_phase_margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 74.4 | 68.5 | 70.8 | (same run) | | | schematic |
-| model_agreement (DNL, model against static levels) | at most 0.15 LSB | 0.017 | 0.017 | 0.020 | 0.021 | 0.022 | 0.024 | model, extracted |
-| model_codes (slow ramp, trimmed) | 0 | 0 | 0 | 0 | | | | model |
+| dnl (static, 64 levels) | at most 0.6 LSB | 0.020 | 0.017 | 0.030 | 0.027 | 0.024 | 0.033 | extracted |
+| dnl_mismatch (40 seeds, share within 0.8 LSB) | at least 0.95 | 0.975 (39 of 40; median 0.13, p95 0.31 LSB) | | | 1 (40 of 40; p95 0.53 LSB), make target at 14af122, before the bias and TIA were drawn | | | extracted |
+| conversion, trimmed, six levels | at most 1 LSB | 0 | 0 | 1 (level 4) | 1 (level 4) | 1 (level 4) | 1 (level 4) | extracted, with schematics |
+| decision_margin, b4 level +- 0.25 LSB, first frame | 0 LSB | 0 | 0 | 0 | 0 | 0 | 0 | extracted, with schematics |
+| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.030 | 0.033 | 0.026 | 0.096 | 0.130 | 0.089 | extracted, with schematics |
+| wakeup, first DV after release | at most 10 us | 7.91 | 7.91 | 7.91 | 7.91 | 7.91 | 7.91 | extracted, with schematics |
+| active_power (six levels; second range level 3) | at most 300 uW | 131 to 153 | | | 69.0 | | | extracted, with schematics |
+| pd_current, AVDD plus IREF pin | at most 200 nA | | | 66.7 | | | | extracted, with schematics |
+| function_typical, untrimmed, six levels, two frames | at most 1 LSB | 1 (levels 5, 6) | | | | | | extracted, with schematics |
+| macro_typical, `delsar` with the controller's transistors, two frames | 0 LSB | 0 | | | | | | extracted, with schematics |
+| tia_phase_margin, IREF 4.5 to 11.2 uA | at least 60 deg | 69.2 | 71.4 | 66.9 | (same run) | | | extracted, with schematics |
+| buffer_phase_margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 73.9 | 68.1 | 69.4 | (same run) | | | schematic |
+| model_agreement (DNL, model against static levels) | at most 0.15 LSB | 0.017 | 0.016 | 0.019 | 0.021 | 0.021 | 0.023 | model, extracted, with schematics |
+| model_codes (slow ramp, trimmed) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | model |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | | Icarus |
 | flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0 violations; 0.507 ns slow, 0.093 ns fast | | | | | | routed controller |
-| inl (stretch) | at most 0.5 LSB | 0.11 | 0.06 | 0.38 | | | | extracted |
-| sndr (stretch) | at least 35 dB | 36.6 | 36.5 | 36.3 | | | | model |
+| inl (stretch) | at most 0.5 LSB | 0.21 | 0.11 | 0.47 | | | | extracted |
+| sndr (stretch) | at least 35 dB | 36.5 | 36.6 | 36.1 | 36.2 | 36.3 | 35.9 | model |
+| TIA alone: transimpedance (`signoff/tia.toml`) | 9.375 kOhm within 3%, tt | 9.38 kOhm | | | | | | extracted |
+| bias alone: outputs against their ratio to IREF, 10 and 5 uA (`signoff/bias.toml`) | at most 5% | 2.24% | 2.05% | 2.74% | (same run) | | | extracted |
+| DAC core alone: DNL (`signoff/dac_core.toml`) | at most 0.6 LSB | 0.016 to 0.055 over the three corners | | | | | | extracted |
 
 Trimmed codes (ideal 1, 16, 30, 34, 49, 62, and 15 and 48 for levels 7 and 8): exact at every
-corner in the main range. In the second range level 4, 2.3 LSB above mid-rail, gives 35 for 34 at
-every corner, within the 1 LSB row: its input lies 0.2 LSB below the 34 to 35 transition, and the
-trimmed levels sit 0.09 to 0.18 LSB off their places there (`trimmed_level_error_lsb`). Every
-decision-margin input converts exactly in both ranges, so no b4 decision, wake-up or VDAC buffer
-error reaches a quarter LSB in the first frame. The hold disturbance is at most 0.0056 LSB in the
-main range and 0.0073 LSB in the second. The comparator's offset over mismatch
-(`doc/comparator_offset.md`) stands open in `signoff/pending`. The model's full linearity, long
-spectra and trims are in `doc/records.md`, the crossings in `doc/crossings.md`, the DAC core's
-layout in `doc/layout.md`.
+corner in the main range but level 4 at fast, which gives 35 for 34; in the second range level 4
+gives 35 for 34 at every corner. Level 4 lies 2.3 LSB above mid-rail, 0.2 LSB below the 34 to 35
+transition, and the trimmed levels sit up to 0.24 LSB off their places (`trimmed_level_error_lsb`,
+the source array's steps 1.2 to 1.4% shorter than the sink array's, now that the bias feeds both
+arrays' references alike). Untrimmed at tt, levels 5 and 6 give 48 for 49 and 61 for 62: the
+feedback resistor now meets its own 9.375 kOhm row, and the DAC's sub-units deliver about 1.5% more
+than IREF / 20, so the untrimmed gain is high (the trim at tt is 9.86 uA). Every decision-margin
+input converts exactly in both ranges. One of the 40 mismatch seeds of `dnl_mismatch` (seed 11) is
+counted as a miss for one static level whose operating point ngspice solved falsely
+(`doc/failures.md`); a transient from that point settles on an even step. The comparator's offset
+over mismatch (`doc/comparator_offset.md`) stands open in `signoff/pending`. The model's full
+linearity, long spectra and trims are in `doc/records.md`, the crossings in `doc/crossings.md`, the
+layouts in `doc/layout.md`.
 
 ![DAC core](doc/dac_core.png)
+
+![TIA](doc/tia.png)
+
+![bias](doc/bias.png)
 
 ## Use
 
@@ -131,8 +143,8 @@ the nominal IREF follow. Outside CI, `make crossings` runs each block's shortest
 crossings of the specification's ranges, in both ranges (`doc/crossings.md`), `make
 narrow-dnl-mismatch` the second range's DNL over 40 mismatch seeds (`doc/mismatch.md`), `make
 comparator-offset` the comparator's offset over 40 mismatch seeds (`doc/comparator_offset.md`),
-`make layout` draws the DAC core into `build/layout/dac_core.gds` and `make layout-png` writes
-`doc/dac_core.png` from it, `make flow` takes the controller through the kit's stock OpenROAD flow
+`make layout` draws the DAC core, the TIA and the bias into `build/layout/` and `make layout-png`
+writes `doc/dac_core.png`, `doc/tia.png` and `doc/bias.png` from them, `make flow` takes the controller through the kit's stock OpenROAD flow
 and `make flow-png` writes `doc/sar_ctrl.png`, and `make records` runs the model's full linearity,
 long spectra and trims at each corner with the datasheet's plots (`doc/records.md`). The project
 needs ngspice (with its Icarus link for d_cosim), Yosys (with `read_slang`), Icarus Verilog,

@@ -34,7 +34,7 @@ latch). A SystemVerilog controller on sg13g2_stdcell runs the conversion.
                         SUM                 +-------------------------------------------+   |   |   |
                  +-------+--------+                     PEN[5:0] NEN[5:0]                    |   |  CLK
                  | DAC core: P    |<---------------------------------------------------------+   |
-                 | and N arrays   |  (drawn and extracted)                                        PD
+                 | and N arrays   |  (DAC core, TIA and bias drawn)                               PD
                  +-------^--------+
                          | mirror and cascode bias
   IREF --------> +----------------+
@@ -139,46 +139,47 @@ VMID centres them on 0.3 V + 0.5 LSB and 0.3 V + 62.5 LSB. That procedure was no
 
 ## Results
 
-Each row's figure at each corner, its view, and the run that made it. "extracted" means a bench with
-the drawn DAC core extracted by Magic (capacitance only) and every other analog block as its
-schematic, all on transistors; signoff reports these rows as met on the schematic, since the bias
-and the TIA are not drawn yet. In the whole-channel rows the controller acts as its synthesised
+Each row's figure at each corner, its view, and the run that made it. The DAC core, the TIA and the
+mirror bias are drawn and simulated as the netlists that Magic extracts (capacitance only); the
+sample-and-hold, the input buffers and the comparator are schematics, all on transistors.
+"extracted" is a figure whose bench simulates drawn blocks alone (signoff reports the row as met);
+"extracted, with schematics" one whose bench also simulates an undrawn block (signoff reports the
+row as met on the schematic). In the whole-channel rows the controller acts as its synthesised
 gate-level netlist in Icarus (d_cosim); the macro row simulates `delsar` with the controller's
 transistors. "model" is `model/converter.py` with the block parameters that the model bench
 simulates at the same corner. Rows marked CI come from `signoff run signoff/delsar.toml` in the
-`.ci/run` of commit 14af122 on a clean clone, in which every row was met except one run: the main
-range's level 7 at fast stopped with 'timestep too small' under `xtrtol=7`, which the whole-channel
-deck has since given up; without it that run converted exactly (`signoff sim`, commit 5aaf80b).
-Rows marked records come from `make records` at commit f42ff80 (`doc/records.md`), before the
-bias, buffer and TIA changes of the second range; rows marked offset from `make comparator-offset`
-(`doc/comparator_offset.md`); the second range's mismatch from `make narrow-dnl-mismatch`
-(`doc/mismatch.md`).
+`.ci/run` of commit 6d9c292 on a clean clone (every row met, five faults caught, SIGNOFF PASS; the
+drawn blocks' own configurations SIGNOFF PASS). Rows marked records come from `make records` at
+commit f42ff80 (`doc/records.md`), before the bias, buffer and TIA changes of the second range and
+the drawing of the TIA and bias; rows marked offset from `make comparator-offset`
+(`doc/comparator_offset.md`); the second range's mismatch from `make narrow-dnl-mismatch` at commit
+14af122 (`doc/mismatch.md`), before the TIA and the bias were drawn.
 
 ### Main range (0.3 to 0.9 V, IREF 10 uA nominal)
 
 | figure | limit | tt | slow | fast | view | run |
 |---|---|---|---|---|---|---|
-| DNL, 64 static levels | at most 0.6 LSB | 0.017 | 0.014 | 0.028 | extracted | CI |
-| DNL over 40 mismatch seeds, share at most 0.8 LSB | at least 0.95 | 1 (40 of 40) | | | extracted | CI |
-| INL, 64 static levels (stretch) | at most 0.5 LSB | 0.11 | 0.06 | 0.38 | extracted | CI |
-| trimmed conversion, six levels, worst error | at most 1 LSB | 0 | 0 | 0 | extracted | CI |
-| decision margin, inputs 0.25 LSB either side of each b4 level | 0 LSB | 0 | 0 | 0 (level 7: see above) | extracted | CI |
-| untrimmed conversion, six levels, two frames | at most 1 LSB | 0 | | | extracted | CI |
-| the macro, `delsar` with the controller's transistors, code 42, two frames | 0 LSB | 0 (42, 42) | | | schematic, DAC core extracted | CI |
-| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.027 | 0.030 | 0.023 | extracted | CI |
-| first DV after power-down release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted | CI |
-| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 0.75 us | 0.67 us | 0.78 us | extracted | CI |
-| active power, analog supply, six levels | at most 300 uW | 135 to 157 | | | extracted | CI |
-| power-down current, AVDD plus IREF pin | at most 200 nA | | | 74.1 | extracted | CI |
-| TIA phase margin, IREF 4.5 to 11.2 uA | at least 60 deg | 71.7 | 73.6 | 69.5 | extracted | CI |
-| input buffer phase margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 74.4 | 68.5 | 70.8 | schematic | CI |
-| hold disturbance, eight levels | (0.1 LSB budget) | 0.0032 LSB | 0.0026 LSB | 0.0056 LSB | extracted | CI |
+| DNL, 64 static levels | at most 0.6 LSB | 0.020 | 0.017 | 0.030 | extracted | CI |
+| DNL over 40 mismatch seeds, share at most 0.8 LSB | at least 0.95 | 0.975 (39 of 40; median 0.13, p95 0.31 LSB; seed 11 a false operating point, `doc/failures.md`) | | | extracted | CI |
+| INL, 64 static levels (stretch) | at most 0.5 LSB | 0.21 | 0.11 | 0.47 | extracted | CI |
+| trimmed conversion, six levels, worst error | at most 1 LSB | 0 | 0 | 1 (level 4: 35 for 34) | extracted, with schematics | CI |
+| decision margin, inputs 0.25 LSB either side of each b4 level | 0 LSB | 0 | 0 | 0 | extracted, with schematics | CI |
+| untrimmed conversion, six levels, two frames | at most 1 LSB | 1 (levels 5 and 6: 48 for 49, 61 for 62) | | | extracted, with schematics | CI |
+| the macro, `delsar` with the controller's transistors, code 42, two frames | 0 LSB | 0 (42, 42) | | | extracted, with schematics | CI |
+| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.030 | 0.033 | 0.026 | extracted, with schematics | CI |
+| first DV after power-down release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted, with schematics | CI |
+| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 0.80 us | 0.76 us | 0.85 us | extracted, with schematics | CI |
+| active power, analog supply, six levels | at most 300 uW | 131 to 153 | | | extracted, with schematics | CI |
+| power-down current, AVDD plus IREF pin | at most 200 nA | | | 66.7 | extracted, with schematics | CI |
+| TIA phase margin, IREF 4.5 to 11.2 uA | at least 60 deg | 69.2 | 71.4 | 66.9 | extracted, with schematics | CI |
+| input buffer phase margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 73.9 | 68.1 | 69.4 | schematic | CI |
+| hold disturbance, eight levels | (0.1 LSB budget) | 0.0032 LSB | 0.0026 LSB | 0.0056 LSB | extracted, with schematics | CI |
 | decision-path noise (.noise estimate) | (0.05 LSB budget, 469 uV) | 366 uV | 415 uV | 425 uV | schematic | CI |
-| model DNL against the static levels | at most 0.15 LSB | 0.017 | 0.017 | 0.020 | model, extracted | CI |
+| model DNL against the static levels | at most 0.15 LSB | 0.017 | 0.016 | 0.019 | model, extracted, with schematics | CI |
 | missing and non-monotonic codes, slow ramp, trimmed | 0 | 0 | 0 | 0 | model | CI |
-| SNDR, 1 kHz at -1 dBFS, 8192 points (stretch) | at least 35 dB | 36.6 | 36.5 | 36.3 | model | CI |
+| SNDR, 1 kHz at -1 dBFS, 8192 points (stretch) | at least 35 dB | 36.5 | 36.6 | 36.1 | model | CI |
 | SNDR, 65,536 points / ENOB | | 36.6 dB / 5.78 | 36.5 dB / 5.77 | 36.3 dB / 5.73 | model | records |
-| IREF and VMID trims | | 9.995 uA, 0.5997 V | 9.469 uA, 0.6003 V | 10.68 uA, 0.5974 V | extracted | CI |
+| IREF and VMID trims | | 9.857 uA, 0.5992 V | 9.129 uA, 0.5997 V | 10.72 uA, 0.5969 V | extracted, with schematics | CI |
 | comparator offset over 40 mismatch seeds, sigma at 0.3 / 0.6 / 0.9 V | (none) | 2.4 / 2.3 / 3.8 mV | | | schematic | offset |
 | controller self-checking bench and reset test | 0 | 0, 0 | | | Icarus, RTL | CI |
 | controller routed: violations; worst slack with 5% derate | 0; at least 0 ns | 0; 0.507 ns slow library, 0.093 ns fast library | | | routed block | CI |
@@ -187,31 +188,44 @@ bias, buffer and TIA changes of the second range; rows marked offset from `make 
 
 | figure | limit | tt | slow | fast | view | run |
 |---|---|---|---|---|---|---|
-| DNL, 64 static levels | at most 0.6 LSB | 0.024 | 0.022 | 0.030 | extracted | CI |
-| DNL over 40 mismatch seeds, share at most 0.8 LSB | at least 0.95 | 1 (40 of 40; median 0.21, p95 0.53, worst 0.56 LSB) | | | extracted | mismatch |
-| trimmed conversion, six levels, worst error | at most 1 LSB | 1 (level 4: 35 for 34) | 1 (level 4) | 1 (level 4) | extracted | CI |
-| decision margin, inputs 0.25 LSB either side of each b4 level | 0 LSB | 0 | 0 | 0 | extracted | CI |
-| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.077 | 0.093 | 0.069 | extracted | CI |
-| first DV after power-down release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted | CI |
-| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 1.07 us | 1.15 us | 1.10 us | extracted | CI |
-| active power, analog supply, level 3 | at most 300 uW | 72.9 | | | extracted | CI |
-| hold disturbance, eight levels | (0.1 LSB budget) | 0.0047 LSB | 0.0042 LSB | 0.0073 LSB | extracted | CI |
+| DNL, 64 static levels | at most 0.6 LSB | 0.027 | 0.024 | 0.033 | extracted | CI |
+| DNL over 40 mismatch seeds, share at most 0.8 LSB | at least 0.95 | 1 (40 of 40; median 0.21, p95 0.53, worst 0.56 LSB) | | | DAC core extracted, former bias and TIA schematics | mismatch |
+| trimmed conversion, six levels, worst error | at most 1 LSB | 1 (level 4: 35 for 34) | 1 (level 4) | 1 (level 4) | extracted, with schematics | CI |
+| decision margin, inputs 0.25 LSB either side of each b4 level | 0 LSB | 0 | 0 | 0 | extracted, with schematics | CI |
+| settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.096 | 0.130 | 0.089 | extracted, with schematics | CI |
+| first DV after power-down release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted, with schematics | CI |
+| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 1.10 us | 1.33 us | 1.20 us | extracted, with schematics | CI |
+| active power, analog supply, level 3 | at most 300 uW | 69.0 | | | extracted, with schematics | CI |
+| hold disturbance, eight levels | (0.1 LSB budget) | 0.0047 LSB | 0.0042 LSB | 0.0074 LSB | extracted, with schematics | CI |
 | decision-path noise (.noise estimate) | (0.1 LSB budget, 469 uV) | 475 uV (0.101 LSB) | 474 uV | 557 uV (0.119 LSB) | schematic | CI |
-| model DNL against the static levels | at most 0.15 LSB | 0.021 | 0.022 | 0.024 | model, extracted | CI |
-| missing and non-monotonic codes; SNDR (model) | | 0; 36.3 dB | 0; 36.4 dB | 0; 36.1 dB | model | CI |
-| IREF and VMID trims | | 4.797 uA, 0.5996 V | 4.575 uA, 0.5999 V | 5.127 uA, 0.5983 V | extracted | CI |
+| model DNL against the static levels | at most 0.15 LSB | 0.021 | 0.021 | 0.023 | model, extracted, with schematics | CI |
+| missing and non-monotonic codes; SNDR (model) | | 0; 36.2 dB | 0; 36.3 dB | 0; 35.9 dB | model | CI |
+| IREF and VMID trims | | 4.887 uA, 0.5993 V | 4.515 uA, 0.5996 V | 5.353 uA, 0.5981 V | extracted, with schematics | CI |
+
+### Drawn blocks alone
+
+| figure | limit | tt | slow | fast | view | run |
+|---|---|---|---|---|---|---|
+| DAC core: DNL of the 64 static currents | at most 0.6 LSB | 0.016 to 0.055 over the three corners | | | extracted | CI (`signoff/dac_core.toml`) |
+| TIA: transimpedance, amplifier and feedback network alone | 9.375 kOhm within 3%, tt | 9,380 ohm | | | extracted | CI (`signoff/tia.toml`) |
+| bias: worst output against its ratio to IREF, at 10 and 5 uA | at most 5% | 2.24% | 2.05% | 2.74% | extracted | CI (`signoff/bias.toml`) |
 
 The TIA's and the buffers' phase margins hold both ranges, since their benches sweep IREF from 4.5
-to 11.2 uA. In the second range level 4 lies 0.2 LSB below the 34 to 35 transition, and the trimmed
-levels sit 0.09 to 0.18 LSB off their places there (`trimmed_level_error_lsb`), so it converts one
-code high at every corner, within the row. The decision-path noise of the second range sits at its
-budget at tt and over it at fast; it stands in `signoff/pending`.
+to 11.2 uA. Level 4 lies 2.3 LSB above mid-rail, 0.2 LSB below the 34 to 35 transition, and the
+trimmed levels sit 0.11 to 0.24 LSB off their places there (`trimmed_level_error_lsb`), so it
+converts one code high in the second range at every corner and in the main range at fast, within
+the row: the source array's steps are 1.2 to 1.4% shorter than the sink array's, which the former
+bias partly hid by feeding VBP 0.55% more than VBN (`doc/layout.md`). Untrimmed at tt the gain is
+about 1.5% high, since the feedback resistor now meets its own row, so levels 5 and 6 convert one
+code low, within the row. The decision-path noise of the second range sits at its budget at tt and
+over it at fast; it stands in `signoff/pending`.
 
-Planted faults, each caught in the CI run of 14af122: a late b4 latch window in the RTL (logic
-bench), the TIA's Miller capacitor at the feedback capacitor's size (tia_loop: 34 degrees at tt),
-the input buffers' nulling resistors left out (buffer_loop), one b4 sub-unit of each array on the b3
-gate line in the layout (DNL) and the TIA's output source drawn for its rest current (model
-agreement 0.55 LSB at slow).
+Planted faults, each caught in the CI run of 6d9c292: a late b4 latch window in the RTL (logic
+bench), the TIA's Miller capacitor drawn at the feedback capacitor's size (tia_loop), the input
+buffers' nulling resistors left out (buffer_loop), one b4 sub-unit of each array on the b3 gate line
+in the layout (DNL), the TIA's output source drawn for its rest current (model agreement; 0.61 LSB at
+slow by hand on the drawn TIA) and, in `signoff/tia.toml`, the feedback resistor drawn a tenth short
+(transimpedance).
 
 ## Curves
 
@@ -246,10 +260,15 @@ block parameters, trim and noise estimates.
 
 ![spectrum](plots/spectrum.png)
 
-**Layout** of the DAC core (the drawn GDS, `layout/dac_core.py`) and of the routed controller (the
-kit's stock OpenROAD flow, `flow/run_flow.sh`).
+**Layout** of the DAC core, the TIA (amplifier left, feedback network right) and the mirror bias
+(the drawn GDS of `layout/dac_core.py`, `layout/tia.py` and `layout/bias.py`; `doc/layout.md`), and
+of the routed controller (the kit's stock OpenROAD flow, `flow/run_flow.sh`).
 
 ![DAC core](dac_core.png)
+
+![TIA](tia.png)
+
+![bias](bias.png)
 
 ![controller](sar_ctrl.png)
 
@@ -257,6 +276,7 @@ kit's stock OpenROAD flow, `flow/run_flow.sh`).
 
 What is not met stands in `signoff/pending`, which CI prints: the comparator's offset over mismatch
 (`comparator_offset`), CI's time of 30 minutes (`ci_time`, `doc/runtime.md`), and the decision
-path's noise budget in the second range (`narrow_decision_noise`). The TIA, the bias, the
-comparator, the input buffers and the sample-and-hold are not drawn yet, so the rows that simulate
-them are met on their schematics.
+path's noise budget in the second range (`narrow_decision_noise`) and the sample-and-hold's pedestal
+in that range at the slow and fast crossings (`narrow_pedestal`). The DAC core, the TIA and the bias
+are drawn and extracted; the comparator, the input buffers and the sample-and-hold are not drawn
+yet, so every row whose bench simulates one of them is met on the schematic.

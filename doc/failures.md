@@ -86,6 +86,22 @@ range's settling at slow and 4.5 uA went from 0.095 to 0.137 LSB, under its 0.25
 
 ## Whole channel and benches
 
+**A false operating point in the static bench (dac_static, tt, mismatch seed 11, clean-clone CI run
+of 6d9c292; not mended yet).** With the TIA extracted, static level 8 of seed 11 read 0.38824 V
+between levels 7 (0.36503 V) and 9 (0.38444 V): DNL 1.41 LSB, so the seed printed 0 and
+`dnl_mismatch` read 39 of 40 (the row asks 38). Rerun by hand from the run folder, the deck gave the
+same figure; the `op` left the internal nodes of the feedback resistor's rppd model (r3_cmc, x3 of
+tia_feedback) at 0.25 and 0.48 V, where a transient started from that point moved them to 0.38 and
+0.60 V within 300 ns and VDAC to 0.37510 V, an even step, and stayed there; a transient from
+power-up reached the same 0.37510 V. So the operating point was accepted before the resistor
+model's internal nodes had converged. Seed 19's level 38 sat 3.7 mV off in the same way (DNL 0.45
+LSB instead of 0.11). Tried: the deck at reltol 1e-5 solved seed 11 and seed 19 right, but put seed
+14's level 22 5.3 mV off (DNL 0.55 LSB instead of 0.12), so the tolerance only moves the false points
+(`signoff sim` of the 40 seeds at tt, not kept); without `noopiter`, or with source stepping, seed
+11's level also solved right, not tried on the other seeds. The mend still to make: each static
+level taken where a transient from its operating point settles, or the levels read from one
+stepped transient. Until then the row counts such a level as a miss.
+
 **A decision-margin conversion stopped at fast (conversion, main range, level 7, clean-clone CI run
 of 14af122).** The whole-channel deck ran with `xtrtol=7`, ngspice's truncation tolerance without
 XSPICE devices, which had cut a conversion's transient by a third; the run stopped with 'timestep

@@ -8,6 +8,31 @@ bias. Each has its own configuration of kind analog (`signoff/dac_core.toml`, `s
 sample-and-hold, the input buffers and the comparator are schematics still. `make layout` writes
 every block's GDS under `build/layout/` (never committed), `make layout-png` the pictures.
 
+## The converter's rows on the drawn blocks
+
+The clean-clone `.ci/run` of commit 6d9c292 simulated the DAC core, the TIA and the bias as their
+extracted netlists in every bench of `signoff/delsar.toml` and ended SIGNOFF PASS: every row of
+both ranges met at every corner, five faults caught. signoff reports dnl, dnl_mismatch, inl and
+narrow_dnl as met (their bench, dac_static, holds the bias, the DAC core and the TIA alone). It
+reports settling, tia_phase_margin and model_agreement, and every whole-channel row, as met on the
+schematic: the settling and loop benches load VDAC with the comparator's input buffer and the
+comparator, as in the macro, and the model bench also simulates the decision path and the
+sample-and-hold, none of which is drawn yet.
+
+Rows that moved by more than a tenth of their margin from the figures of the clean-clone run of
+14af122 (DAC core extracted, bias and TIA schematics):
+
+| row | corner | before | now | why |
+|---|---|---|---|---|
+| tia_phase_margin (at least 60 deg) | tt, slow, fast | 71.7, 73.6, 69.5 deg | 69.2, 71.4, 66.9 deg | the drawn wiring on O1 and OUT of the amplifier (TIA section below); the design budget of 65 deg still holds |
+| conversion, trimmed (at most 1 LSB) | fast, level 4 | 0 | 1 (35 for 34) | the circuit, not the drawing: the self-cascoded bias feeds VBN and VBP within 0.2% of each other, where the former fed VBP 0.55% more, so the source array's 1.2 to 1.4% shorter steps show as a bow (trimmed levels up to 0.24 LSB off, against 0.18); level 4 lies 0.2 LSB below its transition |
+| inl (stretch, at most 0.5 LSB) | fast | 0.38 | 0.47 | the same bow (bias section below) |
+| function_typical, untrimmed (at most 1 LSB) | tt, levels 5 and 6 | 0 | 1 (48 for 49, 61 for 62) | the circuit: XRF is 36.6 um instead of 35 to meet the TIA's own transimpedance row (9,380 ohm, was 8,970), and the DAC's sub-units deliver about 1.5% more than IREF / 20, so the untrimmed gain is 1.5% high; the trim takes it out (9.857 uA at tt) |
+| dnl_mismatch (share at least 0.95) | tt | 1 (40 of 40) | 0.975 (39 of 40) | seed 11's level 8: ngspice's operating point put XRF's internal nodes at a false solution and VDAC 13 mV high; a transient from that point settles in 300 ns on 0.37510 V, an even step (`doc/failures.md`); seed 19's 0.45 LSB is one more such level (0.11 LSB where it solves right), and the other 38 seeds' worst is 0.31 LSB |
+
+Other rows moved less: narrow settling at slow 0.093 to 0.130 LSB (limit 0.5), power-down current
+74.1 to 66.7 nA, the second range's active power 72.9 to 69.0 uW, DNL by at most 0.003 LSB.
+
 ## dac_core layout
 
 `layout/dac_core.py` draws the DAC core of `circuits/dac_core.sp` with gdstk on the kit's layers;

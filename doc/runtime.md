@@ -113,3 +113,30 @@ What was tried to keep CI near 30 minutes with the second range:
 CI's 30 minutes are not reached: the rows of both ranges at three corners need some 50 conversion
 and channel transients, each 2 to 4 minutes on a loaded core, and the macro's one run of 16. The
 item stands in `signoff/pending` as `ci_time`; CI's own limit is 120 minutes.
+
+## The drawn TIA and bias
+
+The clean-clone `.ci/run` of commit 6d9c292 (empty HOME, 8 cores, alone on the machine) took 69.7
+minutes in all: `signoff run signoff/delsar.toml` 67.3 minutes (spec 3,126 s, faults 909 s; 25,355 s
+user), `signoff/dac_core.toml` 51 s, `signoff/tia.toml` 35 s and `signoff/bias.toml` 10 s. The
+DAC core, the TIA and the bias are extracted netlists in every bench; the extracted TIA and bias
+carry their fingers as devices of their own, and the static and whole-channel runs grew by about a
+third against the run of 14af122. The fault phase is shorter: the conversions no longer run beside
+it.
+
+| bench | run minutes | longest | runs |
+|---|---|---|---|
+| conversion | 181.3 | 4.4 | 48 |
+| dac_static | 117.7 | 4.2 | 49 |
+| model | 62.6 | 10.2 | 9 |
+| channel | 38.2 | 5.7 | 7 |
+| faults (their own folders) | 26.9 | 15.1 | 5 |
+| macro | 15.9 | 15.9 | 1 |
+| tia_loop | 11.6 | 2.9 | 6 |
+| dac_settling | 9.5 | 1.8 | 6 |
+| buffer_loop | 2.8 | 0.7 | 6 |
+| flow, powerdown, logic | 2.4 | 2.1 | 4 |
+| all | 468.9 | 15.9 | 141 |
+
+CI's 30 minutes stay out of reach with the rows of both ranges at three corners; `ci_time` stands
+in `signoff/pending`.
