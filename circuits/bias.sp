@@ -28,16 +28,16 @@ XMRK NR NR NRX AVSS sg13_lv_nmos w=40u l=1u ng=5 as=13.6p ad=13.6p ps=83.4u pd=8
 
 * turnaround to the pmos mirrors, 2 uA
 XMT BPX NR AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTK BP NR BPX AVSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMTK BP NR BPX AVSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ the reference's 32:1 top, one finger over each long one
 XPT BP BP AVDD AVDD sg13_lv_pmos w=8u l=8u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u $ 0.25 uA/um: vsg 0.54 V, headroom at 1.08 V
 
 * dac references, 4 uA each (eight sub-units)
 XPN VBN BP AVDD AVDD sg13_lv_pmos w=16u l=8u ng=8 as=3.1p ad=3.1p ps=22u pd=22u $ twice the turnaround: 4 uA
 XMP VBPX NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ two of the reference's ten fingers: 4 uA
-XMPK VBP NR VBPX AVSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
+XMPK VBP NR VBPX AVSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u $ the same 32:1 top: VBP within 0.4 to 2.0% of its ratio (bias_currents, extracted, 10 and 5 uA)
 
 * tia and comparator, 2.5 uA each
-XPBT IBT BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ the squares of five long fingers in 13 um2 of gate, not 80: 2.5 uA, 0.5 to 1.6% under the long ratio
+XPBT IBT BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ the squares of five long fingers in 13 um2 of gate, not 80: 2.5 uA, the four block biases within 2.2% of their ratio over corners at 10 and 5 uA (bias_currents, extracted)
 XPBC IBC BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u
 
 * the comparator's two input buffers (on VH and on VDAC), 2.5 uA each, alike
@@ -51,7 +51,7 @@ XPBD IBD BP AVDD AVDD sg13_lv_pmos w=4u l=3.2u ng=2 as=0.85p ad=0.85p ps=7.4u pd
 XPCN VCN BP AVDD AVDD sg13_lv_pmos w=8u l=2u ng=4 as=1.7p ad=1.7p ps=12.5u pd=12.5u $ 8 uA; short, since only the diode's vgs needs it: 16 um2 on BP
 XMCN VCN VCN AVSS AVSS sg13_lv_nmos w=2u l=8u ng=4 as=0.38p ad=0.38p ps=3.9u pd=3.9u $ four diodes: 0.14 LSB instead of 0.39 at 300 ns (slow, 4.5 uA, with the TIA of 13 kohm and 1.35 pF)
 XMCP VCPX NR AVSS AVSS sg13_lv_nmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ 4 uA: the reservoir settles in 2.2 us at 4.5 uA, slow, not 4.3
-XMCK VCP NR VCPX AVSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
+XMCK VCP NR VCPX AVSS sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u $ the same 32:1 top
 XPCP VCP VCP AVDD AVDD sg13_lv_pmos w=4u l=8u ng=2 as=0.85p ad=0.85p ps=7.4u pd=7.4u $ two diodes
 
 .ends bias

@@ -25,7 +25,7 @@ XM6 OUT IBIAS AVSS AVSS sg13_lv_nmos w=16u l=4u ng=16 as=2.9p ad=2.9p ps=24u pd=
 
 * miller compensation with nulling resistor
 XRZ O1 CZ AVSS rppd w=1u l=50u b=0 $ about 13 kohm: the zero lands in the left half-plane below the output pole, which falls when the source array leaves m5 a fifth of its current; 8 kohm gave 57 degrees at fast
-XCC CZ OUT cap_cmim w=30u l=30u $ about 1.35 pF: crossover 4.0 to 17 MHz with 66.7 to 70.6 degrees over IREF 4.5 to 11.2 uA (tia_loop, extracted DAC core and TIA)
+XCC CZ OUT cap_cmim w=30u l=30u $ about 1.35 pF: crossover 3.9 to 17 MHz, worst 66.9 to 71.4 degrees over IREF 4.5 to 11.2 uA (tia_loop, clean-clone CI of 6d9c292, DAC core, TIA and bias extracted)
 .ends tia_amp
 
 .subckt tia_feedback SUM VDAC AVSS

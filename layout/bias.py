@@ -223,7 +223,7 @@ def main():
     args = ap.parse_args()
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    write_gds(build_bias(), out)
+    write_gds(out, build_bias())
     print(f"wrote {out}")
 
 

@@ -413,7 +413,7 @@ def main():
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     top = build_core(out.parent, args.klayout)
-    write_gds(top, out)
+    write_gds(out, top)
     print(f"wrote {out}")
 
 

@@ -177,10 +177,13 @@ def kit_pcell(build, klayout, pcell, params, name):
     return cells[0]
 
 
-def write_gds(top, out):
-    """The top cell and all below it into out, with a fixed date, so that the same script writes
-    the same bytes."""
+def write_gds(out, *tops, name=None):
+    """The top cells and all below them into out, the library named name (default: the first
+    top's name), with a fixed date, so that the same script writes the same bytes."""
     import datetime
-    lib = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
-    lib.add(top, *top.dependencies(True))
+    lib = gdstk.Library(name or tops[0].name, unit=1e-6, precision=1e-9)
+    cells = {}
+    for c in (*tops, *(d for top in tops for d in top.dependencies(True))):
+        cells.setdefault(c.name, c)
+    lib.add(*cells.values())
     lib.write_gds(str(out), timestamp=datetime.datetime(2025, 1, 1))

@@ -16,7 +16,6 @@ AVSS, and the lead capacitor beside it.
 """
 
 import argparse
-import datetime
 import math
 import sys
 from pathlib import Path
@@ -373,10 +372,7 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     amp = build_amp(out.parent, args.klayout)
     fb = build_feedback(out.parent, args.klayout)
-    cells = {c.name: c for c in [amp, fb, *amp.dependencies(True), *fb.dependencies(True)]}
-    lib = gdstk.Library("tia", unit=1e-6, precision=1e-9)
-    lib.add(*cells.values())
-    lib.write_gds(str(out), timestamp=datetime.datetime(2025, 1, 1))
+    write_gds(out, amp, fb, name="tia")
     print(f"wrote {out}")
     if args.sheet:
         (ax0, ay0), (ax1, _) = amp.bounding_box()
@@ -384,7 +380,7 @@ def main():
         sheet = gdstk.Cell("tia_sheet")
         sheet.add(gdstk.Reference(amp))
         sheet.add(gdstk.Reference(fb, (snap(ax1 + 4.0 - fx0), snap(ay0 - fy0))))
-        write_gds(sheet, Path(args.sheet))
+        write_gds(Path(args.sheet), sheet)
         print(f"wrote {args.sheet}")
 
 

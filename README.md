@@ -78,7 +78,7 @@ since its 40 static runs would lengthen CI further.
 | sndr (stretch) | at least 35 dB | 36.5 | 36.6 | 36.1 | 36.2 | 36.3 | 35.9 | model |
 | TIA alone: transimpedance (`signoff/tia.toml`) | 9.375 kOhm within 3%, tt | 9.38 kOhm | | | | | | extracted |
 | bias alone: outputs against their ratio to IREF, 10 and 5 uA (`signoff/bias.toml`) | at most 5% | 2.24% | 2.05% | 2.74% | (same run) | | | extracted |
-| DAC core alone: DNL (`signoff/dac_core.toml`) | at most 0.6 LSB | 0.016 to 0.055 over the three corners | | | | | | extracted |
+| DAC core alone: DNL (`signoff/dac_core.toml`) | at most 0.6 LSB | 0.038 | 0.016 | 0.055 | | | | extracted |
 
 Trimmed codes (ideal 1, 16, 30, 34, 49, 62, and 15 and 48 for levels 7 and 8): exact at every
 corner in the main range but level 4 at fast, which gives 35 for 34; in the second range level 4

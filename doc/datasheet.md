@@ -206,7 +206,7 @@ the drawing of the TIA and bias; rows marked offset from `make comparator-offset
 
 | figure | limit | tt | slow | fast | view | run |
 |---|---|---|---|---|---|---|
-| DAC core: DNL of the 64 static currents | at most 0.6 LSB | 0.016 to 0.055 over the three corners | | | extracted | CI (`signoff/dac_core.toml`) |
+| DAC core: DNL of the 64 static currents | at most 0.6 LSB | 0.038 | 0.016 | 0.055 | extracted | CI (`signoff/dac_core.toml`) |
 | TIA: transimpedance, amplifier and feedback network alone | 9.375 kOhm within 3%, tt | 9,380 ohm | | | extracted | CI (`signoff/tia.toml`) |
 | bias: worst output against its ratio to IREF, at 10 and 5 uA | at most 5% | 2.24% | 2.05% | 2.74% | extracted | CI (`signoff/bias.toml`) |
 
