@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Drawing steps that the block layouts share (layout/dac_core.py and the blocks beside it): the
-kit's layers, rectangles on the 5 nm grid, contacted devices, via stacks, tie stripes, port labels
-and the kit's PCells made one at a time by KLayout.
+kit's layers, rectangles on the 5 nm grid, contacted devices, finger rows and the Metal2 channels
+between them, via stacks, tie stripes, port labels and the kit's PCells made one at a time by
+KLayout.
 """
 
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -187,3 +189,142 @@ def write_gds(out, *tops, name=None):
         cells.setdefault(c.name, c)
     lib.add(*cells.values())
     lib.write_gds(str(out), timestamp=datetime.datetime(2025, 1, 1))
+
+
+# finger rows, single devices and Metal2 channels between rows, first drawn for the TIA
+PITCH = 0.42        # Metal2 track pitch
+CLEAR = 0.75        # Activ edge to the first track: gate head, then a via pad
+RAILS = ("AVSS", "AVDD")
+
+
+class Row:
+    """Contacted fingers on one Activ: diffusions diffs[0..n] and gates gates[0..n-1], each
+    diffusion 0.38 wide between gates (a contact 0.11 from each). Nets in RAILS leave towards
+    their tie stripe (rail_dir), every other terminal towards the row's channel (ch_dir)."""
+
+    def __init__(self, x, w, l, diffs, gates, ch_dir, rail_dir):
+        assert len(diffs) == len(gates) + 1
+        self.x, self.w, self.l = x, w, l
+        self.diffs, self.gates = diffs, gates
+        self.ch_dir, self.rail_dir = ch_dir, rail_dir
+        step = l + 0.38
+        self.dx = [x + 0.15 + i * step for i in range(len(diffs))]
+        self.gx = [x + 0.34 + i * step + l / 2 for i in range(len(gates))]
+        self.length = 0.3 + len(gates) * step
+        self.end = x + self.length
+
+    def direction(self, net):
+        return self.rail_dir[net] if net in RAILS else self.ch_dir
+
+    def terminals(self):
+        """(net, x, direction) of every terminal."""
+        return ([(n, x, self.direction(n)) for n, x in zip(self.diffs, self.dx)] +
+                [(n, x, self.direction(n)) for n, x in zip(self.gates, self.gx)])
+
+    def draw(self, d, y):
+        """Draw with the Activ's lower edge at y; returns (net, x, y0, direction): where each
+        terminal's Metal1 stub starts."""
+        w, l = self.w, self.l
+        self.y = y
+        d.rect(ACTIV, self.x, y, self.end, y + w)
+        out = []
+        for net, x in zip(self.diffs, self.dx):
+            d.contacts_on(x - 0.08, y + 0.07, x + 0.08, y + w - 0.07)
+            d.m1_v(x, y + 0.12, y + w - 0.12)
+            up = self.direction(net) > 0
+            out.append((net, x, y + 0.12 if up else y + w - 0.12, self.direction(net)))
+        head = max(l, 0.30)
+        for net, x in zip(self.gates, self.gx):
+            if self.direction(net) > 0:
+                d.rect(GATPOLY, x - l / 2, y - 0.18, x + l / 2, y + w + 0.07)
+                d.rect(GATPOLY, x - head / 2, y + w + 0.07, x + head / 2, y + w + 0.37)
+                d.rect(CONT, x - 0.08, y + w + 0.14, x + 0.08, y + w + 0.30)
+                d.m1_v(x, y + w + 0.09, y + w + 0.35)
+                out.append((net, x, y + w + 0.09, +1))
+            else:
+                d.rect(GATPOLY, x - l / 2, y - 0.07, x + l / 2, y + w + 0.18)
+                d.rect(GATPOLY, x - head / 2, y - 0.37, x + head / 2, y - 0.07)
+                d.rect(CONT, x - 0.08, y - 0.30, x + 0.08, y - 0.14)
+                d.m1_v(x, y - 0.35, y - 0.09)
+                out.append((net, x, y - 0.09, -1))
+        return out
+
+
+class Single:
+    """One short transistor drawn by draw.mos: source left, drain right, gate head above."""
+
+    def __init__(self, x, w, l, s, g, dnet, rail_dir={"AVSS": -1, "AVDD": +1}):
+        self.x, self.w, self.l = x, w, l
+        self.nets = {"S": s, "G": g, "D": dnet}
+        self.rail_dir = rail_dir
+        self.end = x + 1.09
+
+    def direction(self, net):
+        return self.rail_dir[net] if net in RAILS else +1
+
+    def terminals(self):
+        xs = {"S": self.x + 0.15, "G": self.x + 0.23 + 0.25 + self.l / 2,
+              "D": self.x + 1.09 - 0.15}
+        return [(self.nets[t], xs[t], self.direction(self.nets[t])) for t in "SGD"]
+
+    def draw(self, d, y):
+        term = mos(d, self.x, y, self.w, self.l, gate_up=True)
+        out = []
+        for t in "SGD":
+            net = self.nets[t]
+            x, ty = term[t]
+            if t == "G":
+                out.append((net, x, ty - 0.13, self.direction(net)))
+            else:
+                up = self.direction(net) > 0
+                out.append((net, x, y + 0.12 if up else y + self.w - 0.12, self.direction(net)))
+        return out
+
+
+class Channel:
+    """Metal2 tracks between rows, one net a track (nets whose extents leave a gap may share a
+    track), given by the left-edge rule."""
+
+    def __init__(self):
+        self.extent = {}
+
+    def reach(self, net, x):
+        lo, hi = self.extent.get(net, (x, x))
+        self.extent[net] = (min(lo, x), max(hi, x))
+
+    def assign(self, order=None, alone=()):
+        """Tracks in order, upwards; a net in alone keeps its track to itself."""
+        nets = order or sorted(self.extent, key=lambda n: self.extent[n][0])
+        ends, self.track = [], {}
+        for net in nets:
+            lo, hi = self.extent[net]
+            if net in alone:
+                hi = math.inf
+            for i, end in enumerate(ends):
+                if net not in alone and end + 1.0 < lo:
+                    ends[i] = hi
+                    self.track[net] = i
+                    break
+            else:
+                self.track[net] = len(ends)
+                ends.append(hi)
+        self.n = len(ends)
+        return self.n
+
+    def place(self, y0):
+        """Tracks from y0 upwards; returns each net's y."""
+        self.y = {net: y0 + PITCH * i for net, i in self.track.items()}
+        return self.y
+
+    def draw(self, d):
+        for net, (lo, hi) in self.extent.items():
+            d.m2_h(self.y[net], lo - 0.25, hi + 0.25)
+
+
+def stub(d, net, x, y0, track_y=None, rail_y=None):
+    """A terminal's Metal1 stub from y0 to its track (with a Via1) or into its tie stripe."""
+    if track_y is not None:
+        d.m1_v(x, min(y0, track_y), max(y0, track_y))
+        d.via1(x, track_y)
+    else:
+        d.m1_v(x, min(y0, rail_y), max(y0, rail_y))
