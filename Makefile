@@ -3,8 +3,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all deps ctrl gmid logic flow flow-png records layout layout-png crossings comparator-offset narrow-dnl-mismatch test main clean
+.PHONY: all deps ctrl gmid logic flow flow-png records layout layout-png crossings comparator-offset decision-offset narrow-dnl-mismatch test main clean
 LEVEL ?= 3
+# ngspice runs at a time in the mismatch targets
+CORES ?= 2
 
 all: ctrl
 
@@ -50,6 +52,12 @@ records: deps ctrl layout
 # outside CI: the comparator's offset over 40 mismatch seeds at tt
 comparator-offset: layout
 	$(PYTHON) flow/comparator_offset.py --out build/offset --samples 40 --cores 2
+
+# outside CI: the decision path's offset (both input buffers and the comparator) over 40 mismatch
+# seeds at tt in both ranges, and the converter's DNL and INL over them in the model; writes
+# doc/decision_offset.md
+decision-offset: deps layout
+	$(PYTHON) flow/decision_offset.py --out build/decision_offset --cores $(CORES)
 
 # outside CI: the second range's DNL over 40 mismatch seeds at tt (row narrow_dnl_mismatch);
 # its result is recorded in doc/mismatch.md

@@ -134,8 +134,11 @@ steps on the transistors, reads the trimmed levels once more, with each array's 
 48) for the decision rows, and the model (`model/converter.py`, `Converter.trimmed`) runs them on
 its own levels. The macro has no test mode that drives
 the DAC from outside, so on a part the same two settings are found from the converter's own
-transitions: IREF sets the distance between the 0 to 1 and the 62 to 63 transitions to 61 LSB, and
-VMID centres them on 0.3 V + 0.5 LSB and 0.3 V + 62.5 LSB. That procedure was not simulated here.
+transitions: IREF sets the distance between the 0 to 1 and the 62 to 63 transitions to 62 LSB, and
+VMID centres them on VMID - span/2 + 0.5 LSB and VMID - span/2 + 62.5 LSB (0.3 V + 0.5 LSB and
+0.3 V + 62.5 LSB in the main range). The model runs this procedure on its own transitions for the
+decision path's offset over mismatch (`make decision-offset`, `doc/decision_offset.md`); no
+transistor run of the whole converter has.
 
 ## Results
 
