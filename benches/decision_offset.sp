@@ -24,6 +24,9 @@ xmr mirror mirror bench bench sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15
 xmoh ibias_h mirror bench bench sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
 xmod ibias_d mirror bench bench sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
 xmoc ibias_c mirror bench bench sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
+* the reference's wiring and decoupling: without it the mirror's gate, a diode fed by an ideal
+* source, stopped 3 of 40 second-range samples with 'timestep too small' at the trial latch edge
+cmirror mirror bench 200f
 
 * the held input through 10 kohm onto the 0.5 pF hold capacitor; the DAC output from a
 * low-impedance source through 1 kohm
@@ -52,14 +55,15 @@ xloadn outn_load outn dvdd 0 sg13g2_inv_1
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .control
-* each trial: the held input 30 mV below the level from the operating point, so the preset latch
+* each trial: the held input 50 mV below the level from the operating point, so the preset latch
 * (400 ns) decides low; at 600 ns the held input steps to the level plus the trial difference,
 * and the trial latch (986 ns, after 386 ns for both buffers to settle: more than ten of their
 * time constants at tt in either range) is read at 1136 ns. Two trials check that the search's
-* ends decide each way, then ten halvings of +-25 mV leave a 49 uV bracket. Devices are silent in
-* a transient: the figure is the threshold without noise.
+* ends decide each way, then eleven halvings of +-40 mV leave a 39 uV bracket (the main range's
+* samples reached 23 mV at 0.9 V in a first run over +-25 mV). Devices are silent in a transient:
+* the figure is the threshold without noise.
 let half = vddc/2
-let limit = 25e-3
+let limit = 40e-3
 let misses = 0
 let low = 0
 let high = 0
@@ -77,7 +81,7 @@ while which < 3
   let low = -limit
   let high = limit
   let n = 0
-  while n < 12
+  while n < 13
     let trial = (low + high)/2
     if n = 0
       let trial = low
@@ -85,7 +89,7 @@ while which < 3
     if n = 1
       let trial = high
     end
-    let v_pre = cmj - 30e-3
+    let v_pre = cmj - 50e-3
     let v_trial = cmj + trial
     alter @vheld[pwl] = [ 0 $&v_pre 600e-9 $&v_pre 601e-9 $&v_trial ]
     tran 1n 1.2u

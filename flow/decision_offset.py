@@ -35,7 +35,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "flow"))
 import converter  # noqa: E402
-from records import transition_linearity  # noqa: E402
+from records import RecordError, transition_linearity  # noqa: E402
 
 CONFIG = "crossings/crossings.toml"
 BENCH = "decision_offset"
@@ -47,6 +47,9 @@ FIGURES = ([f"offset_{level}_mv" for level in LEVELS]
 # the part's trim, repeated: the offsets do not scale with IREF, so the first step leaves a little
 TRIM_STEPS = 4
 POINTS_PER_LSB = 256
+# the ramp reaches this many LSB past each end of the range: an untrimmed part's offset of up to
+# 40 mV moves its end transitions by up to 9 LSB of the second range
+RAMP_BEYOND = 10
 # the architecture's budget of the decision path's offset, in the model: p95 over the samples
 DNL_BUDGET = 0.8
 INL_BUDGET = 0.5
@@ -132,8 +135,13 @@ def part_trimmed(model):
 
 
 def transitions(model):
-    ramp = converter.ramp_codes(model, POINTS_PER_LSB)
-    return transition_linearity(ramp["inputs"], ramp["codes"])["transitions"]
+    """The 63 transitions of a slow ramp that reaches past both ends by RAMP_BEYOND LSB."""
+    lsb = model.lsb
+    lsbs = converter.CODES + 2 * RAMP_BEYOND
+    inputs = np.linspace(model.low - RAMP_BEYOND * lsb, model.high + RAMP_BEYOND * lsb,
+                         lsbs * POINTS_PER_LSB + 1)
+    codes = model.convert(inputs, model.noise_generator())
+    return transition_linearity(inputs, codes)["transitions"]
 
 
 def linearity(model):
@@ -285,7 +293,7 @@ def main():
             codes_file.write_text(json.dumps(codes))
         try:
             lines, ok, summary = range_section(span, folder, args.samples, commands, codes)
-        except (OffsetError, converter.ModelError) as error:
+        except (OffsetError, RecordError, converter.ModelError) as error:
             sys.exit(f"decision_offset: {error}")
         sections += lines
         passed = passed and ok
