@@ -328,3 +328,48 @@ def stub(d, net, x, y0, track_y=None, rail_y=None):
         d.via1(x, track_y)
     else:
         d.m1_v(x, min(y0, rail_y), max(y0, rail_y))
+
+
+# comparator: one transistor of any length; a narrow one gets contact pads
+class Fet:
+    """One transistor, source left, drain right, gate head above, at any length (draw.Single
+    serves l=0.13 only). Under 0.30 um wide the Activ widens to 0.30 at both contacts, 0.18
+    from the gate. Rails leave downwards (rail_dir), every other terminal upwards."""
+
+    def __init__(self, x, w, l, s, g, dnet, rail_dir={"AVSS": -1, "AVDD": -1}):
+        self.x, self.w, self.l = x, w, l
+        self.nets = {"S": s, "G": g, "D": dnet}
+        self.rail_dir = rail_dir
+        self.length = 0.96 + l
+        self.end = x + self.length
+
+    def direction(self, net):
+        return self.rail_dir[net] if net in RAILS else +1
+
+    def terminals(self):
+        xs = {"S": self.x + 0.15, "G": self.x + 0.48 + self.l / 2, "D": self.end - 0.15}
+        return [(self.nets[t], xs[t], self.direction(self.nets[t])) for t in "SGD"]
+
+    def draw(self, d, y):
+        x, w, l = self.x, self.w, self.l
+        pad = max(w, 0.30)
+        d.rect(ACTIV, x, y, self.end, y + w)
+        if w < pad:
+            d.rect(ACTIV, x, y, x + 0.30, y + pad)
+            d.rect(ACTIV, self.end - 0.30, y, self.end, y + pad)
+        gx0 = x + 0.48
+        gx = gx0 + l / 2
+        head = max(l, 0.30)
+        d.rect(GATPOLY, gx0, y - 0.18, gx0 + l, y + w + 0.07)
+        d.rect(GATPOLY, gx - head / 2, y + w + 0.07, gx + head / 2, y + w + 0.37)
+        d.rect(CONT, gx - 0.08, y + w + 0.14, gx + 0.08, y + w + 0.30)
+        d.m1_v(gx, y + w + 0.09, y + w + 0.35)
+        out = []
+        for t, cx in (("S", x + 0.15), ("D", self.end - 0.15)):
+            d.contacts_on(cx - 0.08, y + 0.07, cx + 0.08, y + pad - 0.07)
+            d.m1_v(cx, y + 0.02, y + pad - 0.02)
+            net = self.nets[t]
+            up = self.direction(net) > 0
+            out.append((net, cx, y + 0.02 if up else y + pad - 0.02, self.direction(net)))
+        out.append((self.nets["G"], gx, y + w + 0.09, +1))
+        return out

@@ -1,0 +1,376 @@
+#!/usr/bin/env python3
+"""Layout of the comparator (circuits/comparator.sp) in IHP SG13G2, drawn with gdstk.
+
+Six transistor lines, each over its own tie stripe with its own Metal2 channel above it, from the
+bottom: the NMOS mirror on IBIAS (tail, folding sinks, bias), the NMOS input pair with the folding
+cascodes, the followers with their sinks and the latch's NMOS with the set, reset and output
+logic, the latch's PMOS with the PMOS logic, the PMOS tail and bias with the power-down header,
+and the PMOS input pair. Every pair that must match sits mirror-symmetric about the vertical axis
+x = 0, its two halves' nets on mirrored Metal3 columns; the bias, power-down and latch timing sit
+to the right. Both input pairs are ABBA with a dummy finger at each end. The PMOS input pair and
+the latch's PMOS pair each have an NWell of their own, tied to their common source. Above the
+lines lie the two preamp loads, each four rppd segments in series, mirrored, and above them the
+six MIM capacitors, mirrored, their bottom plates joined on Metal5 to AVSS.
+
+    python3 layout/comparator.py --out build/layout/comparator.gds
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw import (CLEAR, M1, M2, M5, NWELL, PITCH, PSD, RAILS, Drawing, Fet, Row,  # noqa: E402
+                  kit_pcell, snap, write_gds)
+from tia import island  # noqa: E402
+
+GAP = 0.6          # Activ to Activ between devices of a line
+SIDE = 1.2         # between a line's mirrored core and its side groups
+WELL_SIDE = 3.2    # the same where the core has an NWell of its own: 1.8 um of PWell between
+TIE = 0.36         # tie stripe
+R_SEG = 27.0       # one of the four rppd segments of a preamp load, 0.5 um wide
+R_PITCH = 1.5      # segment pitch, 1 um between bodies
+R_INNER = 1.28     # segment's origin from the axis; its inner contact sits 1.0 um from it
+
+# columns of the mirrored nets (x < 0 and x > 0) and of the nets on the axis
+MIRRORED = {"pre_n": -7.15, "pre_p": 7.15, "follow_n": -18.3, "follow_p": 18.3,
+            "latch_p": -25.3, "latch_n": 25.3, "fold_n": -2.0, "fold_p": 2.0,
+            "INP": -3.0, "INN": 3.0, "tail_n": 0.0, "switched": 0.0}
+# pairs whose two halves share one Metal2 track where their extents allow
+PAIRS = [("pre_n", "pre_p"), ("fold_n", "fold_p"), ("follow_n", "follow_p"),
+         ("latch_p", "latch_n"), ("INP", "INN"), ("set_b", "reset_b"), ("set_s", "reset_s"),
+         ("outp_s", "outn_s"), ("OUTP", "OUTN")]
+LEFT = ["AVSS", "AVDD", "OUTP", "set_b"]
+PORTS = ["AVDD", "AVSS", "INP", "INN", "LAT", "OUTP", "OUTN", "IBIAS", "PD"]
+# capacitors: name, top plate, side (um), centre x
+CAPS = [("XC5", "latch_p", 3.0), ("XC4", "follow_n", 5.0), ("XC1", "pre_n", 11.3),
+        ("XC2", "pre_p", 11.3), ("XC3", "follow_p", 5.0), ("XC6", "latch_n", 3.0)]
+
+
+def row(w, l, diffs, gates):
+    return ("row", w, l, diffs, gates, 0.3 + len(gates) * (l + 0.38))
+
+
+def fet(w, l, s, g, dnet):
+    return ("fet", w, l, (s, g, dnet), None, 0.96 + l)
+
+
+def lines():
+    """Each line: (kind, rail, left group, mirrored core, right group), each group left to
+    right; the core's middle sits on the axis."""
+    n, p = "AVSS", "AVDD"
+    a = ("n", n, [],
+         [row(2.4, 2.0, [n, "fold_n"], ["IBIAS"]),                          # XM7
+          row(1.6, 2.0, [n, "tail_n", n], ["IBIAS"] * 2),                   # XM3, 2 x 1.6 um
+          row(2.4, 2.0, ["fold_p", n], ["IBIAS"])],                         # XM8
+         [row(2.0, 2.0, [n, "IBIAS"], ["IBIAS"]),                           # XMB0
+          row(1.0, 2.0, [n, "bias_p"], ["IBIAS"]),                          # XMB1
+          fet(0.5, 0.13, n, "PD", "IBIAS"),                                 # XMP2
+          fet(0.3, 0.13, n, "PD", "cascode"),                               # XMP3
+          fet(0.3, 0.13, n, "PD", "pd_b")])                                 # XMP0
+    # XM1 (INP) fingers 1 and 4, XM2 (INN) fingers 2 and 3, 3 um each; dummies on pre_n
+    b = ("n", n, [],
+         [row(2.0, 0.5, ["fold_n", "pre_n"], ["cascode"]),                 # XM9
+          row(3.0, 0.9, ["pre_n", "pre_n", "tail_n", "pre_p", "tail_n", "pre_n", "pre_n"],
+              ["pre_n", "INP", "INN", "INN", "INP", "pre_n"]),
+          row(2.0, 0.5, ["pre_p", "fold_p"], ["cascode"])],                # XM10
+         [fet(0.2, 6.0, n, "cascode", "cascode")])                          # XMB4
+    c = ("n", n,
+         [fet(0.5, 0.13, "OUTP", "OUTN", "outp_s"),                         # XM40
+          fet(0.5, 0.13, "outp_s", "set_b", n),                             # XM41
+          fet(0.5, 0.13, "set_b", "latch_p", "set_s"),                      # XM32
+          fet(0.5, 0.13, "set_s", "LAT", n)],                               # XM33
+         [row(1.0, 2.0, [n, "follow_n"], ["IBIAS"]),                        # XM14
+          row(0.6, 4.0, ["follow_n", "switched"], ["pre_n"]),               # XM12
+          fet(0.4, 1.0, n, "latch_n", "latch_p"),                           # XM18
+          fet(0.5, 0.13, "latch_p", "short", "latch_n"),                    # XM20
+          fet(0.4, 1.0, "latch_n", "latch_p", n),                           # XM19
+          row(0.6, 4.0, ["switched", "follow_p"], ["pre_p"]),               # XM11
+          row(1.0, 2.0, ["follow_p", n], ["IBIAS"])],                       # XM13
+         [fet(0.5, 0.13, n, "LAT", "reset_s"),                              # XM37
+          fet(0.5, 0.13, "reset_s", "latch_n", "reset_b"),                  # XM36
+          fet(0.5, 0.13, n, "pd_b", "outn_t"),                              # XM47
+          fet(0.5, 0.13, "outn_t", "reset_b", "outn_s"),                    # XM45
+          fet(0.5, 0.13, "outn_s", "OUTP", "OUTN"),                         # XM44
+          fet(0.3, 0.13, n, "LAT", "lat_b"),                                # XM24
+          fet(0.3, 0.13, n, "lat_b", "lat_d"),                              # XM26
+          fet(0.3, 0.13, n, "lat_d", "short")])                             # XM28
+    # the latch's pmos pair in its own NWell on latch_tail
+    d = ("p", p,
+         [fet(0.5, 0.3, "OUTP", "OUTN", p),                                 # XM39
+          fet(0.5, 0.3, "OUTP", "set_b", p),                                # XM38
+          fet(0.5, 0.3, "set_b", "latch_p", p),                             # XM31
+          fet(0.5, 0.3, "set_b", "LAT", p),                                 # XM30
+          fet(0.2, 2.0, "head", "latch_n", "latch_p")],                     # XM21
+         [row(4.0, 0.6, ["latch_p", "latch_tail", "latch_n"], ["follow_n", "follow_p"])],
+         [fet(0.2, 2.0, "latch_n", "latch_p", "head"),                      # XM22
+          fet(0.5, 0.3, p, "LAT", "reset_b"),                               # XM34
+          fet(0.5, 0.3, p, "latch_n", "reset_b"),                           # XM35
+          fet(0.5, 0.3, p, "reset_b", "OUTN"),                              # XM42
+          fet(0.5, 0.3, p, "OUTP", "OUTN"),                                 # XM43
+          fet(0.5, 0.3, p, "pd_b", "OUTN"),                                 # XM46
+          fet(0.5, 0.13, "switched", "short", "head"),                      # XM23
+          row(4.0, 1.0, ["switched", "latch_tail"], ["bias_p"]),            # XM15
+          fet(0.5, 0.3, p, "LAT", "lat_b"),                                 # XM25
+          fet(0.5, 0.3, p, "lat_b", "lat_d"),                               # XM27
+          fet(0.5, 0.3, p, "lat_d", "short")])                              # XM29
+    e = ("p", p, [],
+         [row(1.6, 1.0, ["switched", "tail_p", "switched", "tail_p", "switched"],
+              ["bias_p"] * 4)],                                             # XM6, 4 x 1.6 um
+         [row(2.0, 1.0, ["switched", "bias_p"], ["bias_p"]),                # XMB2
+          row(1.0, 1.0, ["switched", "cascode"], ["bias_p"]),               # XMB3
+          fet(0.5, 0.13, "switched", "pd_b", "bias_p"),                     # XMP4
+          fet(6.0, 0.3, p, "PD", "switched"),                               # XMH
+          fet(0.5, 0.3, p, "PD", "pd_b")])                                  # XMP1
+    # XM4 (INP) fingers 1 and 4, XM5 (INN) fingers 2 and 3, 6 um each; dummies on fold_n; an
+    # NWell of its own on tail_p
+    f = ("p", "tail_p", [],
+         [row(6.0, 0.9, ["fold_n", "fold_n", "tail_p", "fold_p", "tail_p", "fold_n", "fold_n"],
+              ["fold_n", "INP", "INN", "INN", "INP", "fold_n"])],
+         [])
+    return [a, b, c, d, e, f]
+
+
+def make(spec, x, rail):
+    kind, w, l, a1, a2, length = spec
+    if kind == "row":
+        return Row(x, w, l, a1, a2, +1, {rail: -1} if rail in RAILS else {})
+    return Fet(x, w, l, *a1)
+
+
+def place(line, side):
+    """Devices of a line at their x: the core centred on the axis, the side groups beyond."""
+    kind, rail, left, core, right = line
+    span = sum(s[5] for s in core) + GAP * (len(core) - 1)
+    x = -span / 2
+    devs, groups = [], {}
+    for name, group, x0 in (("core", core, x),
+                            ("right", right, span / 2 + side),
+                            ("left", left, -span / 2 - side
+                             - sum(s[5] for s in left) - GAP * max(len(left) - 1, 0))):
+        placed = []
+        for s in group:
+            placed.append(make(s, x0, rail))
+            x0 += s[5] + GAP
+        groups[name] = placed
+        devs += placed
+    return devs, groups
+
+
+def build(build_dir, klayout):
+    d = Drawing("comparator")
+    specs = lines()
+    placed = [place(ln, WELL_SIDE if i == 3 else SIDE) for i, ln in enumerate(specs)]
+    x_lo = min(dv.x for devs, _ in placed for dv in devs) - 1.0
+    x_hi = max(dv.end for devs, _ in placed for dv in devs) + 1.0
+
+    # which nets reach which channel
+    reach = {}
+    for i, (devs, _) in enumerate(placed):
+        for dv in devs:
+            for net, tx, _ in dv.terminals():
+                if net not in RAILS:
+                    reach.setdefault(net, set()).add(i)
+    needs = {net for net, chs in reach.items() if len(chs) > 1}
+    needs |= {"pre_n", "pre_p", "follow_n", "follow_p", "latch_p", "latch_n", "switched"}
+    needs |= set(PORTS)
+    col = {}
+    nl = nr = 0
+    for net in sorted(needs, key=lambda s: (s not in PORTS, s)):
+        if net in MIRRORED:
+            col[net] = [MIRRORED[net]]
+        elif net == "AVDD":
+            col[net] = [x_lo - 1.5 - 0.8, x_hi + 1.5]
+        elif net == "AVSS":
+            col[net] = [x_lo - 1.5]
+        elif net in LEFT:
+            col[net] = [x_lo - 1.5 - 0.8 * (2 + nl)]
+            nl += 1
+        else:
+            col[net] = [x_hi + 1.5 + 0.8 * (1 + nr)]
+            nr += 1
+    x_left = min(min(v) for v in col.values()) - 1.0
+    x_right = max(max(v) for v in col.values()) + 1.0
+    lo_y, hi_y = {}, {}
+
+    def touch(net, x, y):
+        key = (net, x)
+        lo_y[key] = min(lo_y.get(key, y), y)
+        hi_y[key] = max(hi_y.get(key, y), y)
+
+    y = 0.0
+    well_top = -10.0       # top of the last AVDD NWell
+    for i, ((kind, rail, left, core, right), (devs, groups)) in enumerate(zip(specs, placed)):
+        p = kind == "p"
+        wmax = max(dv.w for dv in devs)
+        if rail == "tail_p":
+            y = max(y, well_top + 1.8 + 0.4 + 0.1)
+        tie = (y, y + TIE)
+        tie_y = y + TIE / 2
+        ya = tie[1] + (0.9 if p else 0.6)
+        # the channel
+        ch = {}
+        for dv in devs:
+            for net, tx, _ in dv.terminals():
+                if net not in RAILS:
+                    lo, hi = ch.get(net, (tx, tx))
+                    ch[net] = (min(lo, tx), max(hi, tx))
+        for net in ch:
+            for cx in col.get(net, []):
+                lo, hi = ch[net]
+                ch[net] = (min(lo, cx), max(hi, cx))
+        order = [n for a, b in PAIRS for n in (a, b) if n in ch]
+        order += sorted((n for n in ch if n not in order), key=lambda n: ch[n][0])
+        ends, track = [], {}
+        for net in order:
+            lo, hi = ch[net]
+            for k, end in enumerate(ends):
+                if end + 1.0 < lo:
+                    ends[k] = hi
+                    track[net] = k
+                    break
+            else:
+                track[net] = len(ends)
+                ends.append(hi)
+        y0 = ya + wmax + CLEAR
+        ty = {net: y0 + PITCH * k for net, k in track.items()}
+        for net, (lo, hi) in ch.items():
+            lo, hi = lo - 0.25, max(hi + 0.25, lo + 0.55)
+            d.m2_h(ty[net], lo, hi)
+            for cx in col.get(net, []):
+                d.via2(cx, ty[net])
+                touch(net, cx, ty[net])
+        top = y0 + PITCH * (len(ends) - 1)
+        # devices and stubs
+        for dv in devs:
+            for net, tx, ys, dr in dv.draw(d, ya):
+                if net in RAILS:
+                    d.m1_v(tx, tie_y, ys)
+                else:
+                    d.m1_v(tx, min(ys, ty[net]), max(ys, ty[net]))
+                    d.via1(tx, ty[net])
+        # ties, wells and implants
+        core_x0 = min(dv.x for dv in groups["core"])
+        core_x1 = max(dv.end for dv in groups["core"])
+        if rail == "AVSS":
+            d.tap(x_left, tie[0], x_right, tie[1], True)
+            for cx in col["AVSS"]:
+                d.stack12(cx, tie_y)
+                touch("AVSS", cx, tie_y)
+        elif rail == "tail_p" or i == 3:
+            # the core in an NWell of its own, tied to its common source
+            own = "tail_p" if rail == "tail_p" else "latch_tail"
+            d.tap(core_x0, tie[0], core_x1, tie[1], False)
+            for dv in groups["core"]:
+                for net, tx in zip(dv.diffs, dv.dx):
+                    if net == own:
+                        d.m1_v(tx, tie_y, ya + 0.12)
+            d.rect(NWELL, core_x0 - 0.5, tie[0] - 0.4, core_x1 + 0.5, ya + wmax + 0.4)
+            d.rect(PSD, core_x0 - 0.3, ya - 0.3, core_x1 + 0.3, ya + wmax + 0.3)
+            if i == 3:
+                # AVDD wells of the side groups, 1.8 um of PWell from the core's well
+                for name, x0, x1 in (("left", x_left, core_x0 - 0.5 - 1.9 - 0.5),
+                                     ("right", core_x1 + 0.5 + 1.9 + 0.5, x_right)):
+                    g = groups[name]
+                    assert min(dv.x for dv in g) > x0 and max(dv.end for dv in g) < x1
+                    d.tap(x0, tie[0], x1, tie[1], False)
+                    d.rect(NWELL, x0 - 0.5, tie[0] - 0.4, x1 + 0.5, ya + wmax + 0.4)
+                    d.rect(PSD, min(dv.x for dv in g) - 0.3, ya - 0.3,
+                           max(dv.end for dv in g) + 0.3, ya + wmax + 0.3)
+                    for cx in col["AVDD"]:
+                        if x0 < cx < x1:
+                            d.stack12(cx, tie_y)
+                            touch("AVDD", cx, tie_y)
+                well_top = ya + wmax + 0.4
+        else:
+            d.tap(x_left, tie[0], x_right, tie[1], False)
+            d.rect(NWELL, x_left - 0.5, tie[0] - 0.4, x_right + 0.5, ya + wmax + 0.4)
+            d.rect(PSD, min(dv.x for dv in devs) - 0.3, ya - 0.3,
+                   max(dv.end for dv in devs) + 0.3, ya + wmax + 0.3)
+            for cx in col["AVDD"]:
+                d.stack12(cx, tie_y)
+                touch("AVDD", cx, tie_y)
+            well_top = ya + wmax + 0.4
+        if i == 3:
+            # the well of line e must clear the latch pair's own well by 1.8 um
+            top = max(top, ya + wmax + 0.4 + 1.8 + 0.4 - CLEAR)
+        y = top + CLEAR
+
+    # preamp loads: XR1 (switched to pre_n) left, XR2 (switched to pre_p) right, each four
+    # segments in series, joined at alternate ends, the switched ends next to the axis
+    seg = kit_pcell(build_dir, klayout, "rppd", {"w": "0.5u", "l": f"{R_SEG:g}u", "b": "0"},
+                    "rppd_load")
+    yr = y + 1.0
+    inner, outer = R_INNER - 0.28, R_INNER + R_SEG + 0.28
+    for side, net in ((-1, "pre_n"), (1, "pre_p")):
+        for k in range(4):
+            yc = yr + R_PITCH * k
+            if side < 0:
+                ref = gdstk.Reference(seg, (snap(-R_INNER), snap(yc - 0.25)), rotation=math.pi / 2)
+            else:
+                ref = gdstk.Reference(seg, (snap(R_INNER), snap(yc + 0.25)), rotation=-math.pi / 2)
+            d.cell.add(ref)
+        for k, x_end in ((0, outer), (1, inner), (2, outer)):
+            x = side * x_end
+            d.rect(M1, x - 0.15, yr + R_PITCH * k, x + 0.15, yr + R_PITCH * (k + 1))
+        # the last segment's inner end on Metal2 to its column
+        y3 = yr + 3 * R_PITCH
+        cx = col[net][0]
+        d.via1(side * inner, y3)
+        d.m2_h(y3, min(side * inner, cx) - 0.15, max(side * inner, cx) + 0.15)
+        d.via2(cx, y3)
+        touch(net, cx, y3)
+    d.rect(M1, -inner - 0.15, yr - 0.15, inner + 0.15, yr + 0.15)
+    d.stack12(0.0, yr)
+    touch("switched", 0.0, yr)
+
+    # capacitors, bottom-aligned, mirrored; top plates up to an island on their column
+    yc0 = yr + 3 * R_PITCH + 3.0
+    x = -sum(s for _, _, s in CAPS) / 2 - 3.0 * (len(CAPS) - 1) / 2
+    strip = []
+    for name, net, side in CAPS:
+        cap = kit_pcell(build_dir, klayout, "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"},
+                        f"cmim_{name.lower()}")
+        d.cell.add(gdstk.Reference(cap, (snap(x), snap(yc0))))
+        cx = col[net][0]
+        assert x + 1.2 < cx < x + side - 1.2, (name, x, cx)
+        yi = yc0 + side + 2.0
+        island(d, cx, yi, cx, yc0 + side)
+        touch(net, cx, yi)
+        strip.append((x - 0.6, x + side + 0.6))
+        x += side + 3.0
+    # the bottom plates joined on Metal5 along their lower edge, to the AVSS column
+    xa = col["AVSS"][0]
+    d.rect(M5, min(xa - 0.4, strip[0][0]), yc0 - 0.6, strip[-1][1], yc0 + 1.2)
+    d.stack35(xa, yc0 + 0.3, 1)
+    touch("AVSS", xa, yc0 + 0.3)
+    top = yc0 + 11.3 + 3.5
+
+    # Metal3 columns and port labels
+    for (net, cx), lo in lo_y.items():
+        hi = hi_y[(net, cx)]
+        d.m3_v(cx, lo - 0.2, hi + 0.2 if hi > lo else lo + 0.6)
+    labelled = set()
+    for (net, cx), hi in sorted(hi_y.items()):
+        if net in PORTS and net not in labelled:
+            d.label(net, cx, hi)
+            labelled.add(net)
+    return d.cell
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/layout/comparator.gds", help="GDS to write")
+    ap.add_argument("--klayout", default="klayout")
+    args = ap.parse_args()
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_gds(out, build(out.parent, args.klayout))
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
