@@ -35,8 +35,6 @@ XR1 switched pre_n AVSS rppd w=0.5u l=108u b=0 $ 55 kohm: gain 4 with both pairs
 XR2 switched pre_p AVSS rppd w=0.5u l=108u b=0
 XC1 pre_n AVSS cap_cmim w=11.3u l=11.3u $ 200 fF: bandwidth and noise limit, 11 ns against a 391 ns track; at 100 fF the input buffers' noise took the decision path to 0.53 mV rms
 XC2 pre_p AVSS cap_cmim w=11.3u l=11.3u
-cw_pre_n pre_n AVSS 2f $ wire estimate
-cw_pre_p pre_p AVSS 2f $ wire estimate
 
 * followers
 XM11 switched pre_p follow_p AVSS sg13_lv_nmos w=0.6u l=4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ narrow: large vgs sets the latch pair's vsg; four times the area of 0.3u/2u, since its vgs mismatch reaches the latch undivided
@@ -45,8 +43,6 @@ XM13 follow_p IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2
 XM14 follow_n IBIAS AVSS AVSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XC3 follow_p AVSS cap_cmim w=5u l=5u $ 38 fF: limits the followers' noise band
 XC4 follow_n AVSS cap_cmim w=5u l=5u
-cw_follow_p follow_p AVSS 1f $ wire estimate
-cw_follow_n follow_n AVSS 1f $ wire estimate
 
 * latch
 XM15 latch_tail bias_p switched AVDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2.5 uA
@@ -58,10 +54,9 @@ XM20 latch_p short latch_n AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 XM21 latch_p latch_n head AVDD sg13_lv_pmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u $ weak: full swing after the nmos pair has decided
 XM22 latch_n latch_p head AVDD sg13_lv_pmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 XM23 head short switched AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cuts the weak pmos pair while the latch is shorted
-XC5 latch_p AVSS cap_cmim w=3u l=3u $ 14 fF: lower reset noise
-XC6 latch_n AVSS cap_cmim w=3u l=3u
-cw_latch_p latch_p AVSS 1f $ wire estimate
-cw_latch_n latch_n AVSS 1f $ wire estimate
+* no capacitor of their own on latch_p and latch_n: their drawn wiring gives each about 17 fF
+* (extracted), more than the 14 fF that XC5 and XC6 gave against reset noise; with both, the
+* decision at 0.5 mV and 1.25 uA of bias took over 20 ns at tt
 
 * latch timing
 * logic pmos at l=0.3u: minimum length leaks 2.5 nA/um at fast, 70 C

@@ -23,7 +23,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import (CLEAR, M1, M2, M5, NWELL, PITCH, PSD, RAILS, Drawing, Fet, Row,  # noqa: E402
+from draw import (CLEAR, M1, M2, M3, M5, NWELL, PITCH, PSD, RAILS, Drawing, Fet, Row,  # noqa: E402
                   kit_pcell, snap, write_gds)
 from tia import island  # noqa: E402
 
@@ -35,19 +35,64 @@ R_SEG = 27.0       # one of the four rppd segments of a preamp load, 0.5 um wide
 R_PITCH = 1.5      # segment pitch, 1 um between bodies
 R_INNER = 1.28     # segment's origin from the axis; its inner contact sits 1.0 um from it
 
-# columns of the mirrored nets (x < 0 and x > 0) and of the nets on the axis
-MIRRORED = {"pre_n": -7.15, "pre_p": 7.15, "follow_n": -18.3, "follow_p": 18.3,
-            "latch_p": -25.3, "latch_n": 25.3, "fold_n": -2.0, "fold_p": 2.0,
-            "INP": -3.0, "INN": 3.0, "tail_n": 0.0, "switched": 0.0}
+# columns of the mirrored nets (x < 0 and x > 0) and of the nets on the axis; the latch's and the
+# followers' stay inside the mirrored stretch of their lines, clear of the latch timing at the right
+MIRRORED = {"pre_n": -7.15, "pre_p": 7.15, "follow_n": -4.0, "follow_p": 4.0,
+            "latch_p": -4.8, "latch_n": 4.8, "fold_n": -2.4, "fold_p": 2.4,
+            "INP": -3.2, "INN": 3.2, "tail_n": 0.0, "short^": 0.0}
+# nets on a twin of columns, mirrored, so that they reach the latch alike from both sides
+TWIN = {"latch_tail": 1.6, "switched": 0.8, "head": 5.6}
+# columns that serve some channels only (0 to 5, bottom up; "side" is the net's own column at
+# the edge): the short reaches the latch's reset switch straight down the axis, and the latch
+# timing on its own column at the right, through the fifth channel
+ONLY = {("short^", 0.0): {2, 4}, ("latch_tail", 1.6): {3, 4},
+        ("latch_tail", -1.6): {3, 4}, ("head", 5.6): {3, 4}, ("head", -5.6): {3, 4}}
+# the reset switch's gate (short^) is the short, joined to it in the fifth channel only, so that
+# it reaches the latch down the axis and never runs beside it
+ALIAS = {"short^": ("short", {4})}
+# other columns stand near their nets' devices, clear of the mirrored stretch of the lines
+X_KEEP = 11.6
 # pairs whose two halves share one Metal2 track where their extents allow
 PAIRS = [("pre_n", "pre_p"), ("fold_n", "fold_p"), ("follow_n", "follow_p"),
          ("latch_p", "latch_n"), ("INP", "INN"), ("set_b", "reset_b"), ("set_s", "reset_s"),
          ("outp_s", "outn_s"), ("OUTP", "OUTN")]
-LEFT = ["AVSS", "AVDD", "OUTP", "set_b"]
+# pairs that take the highest tracks of their channel, the latch's on top: no other net's stub
+# crosses them, and each half sees the mirror of the other's neighbours
+TOP = [("follow_n", "follow_p"), ("latch_p", "latch_n")]
+# the cross-coupled gates reach their net on a short track of their own (net~) across the middle,
+# joined where a stub of the net crosses it, so that latch_p and latch_n can share one track
+# mirrored, latch_p on the left and latch_n on the right
+# nets with a column at each edge, so that their tracks span the lines alike on both sides
+BOTH = ["AVDD", "LAT"]
 PORTS = ["AVDD", "AVSS", "INP", "INN", "LAT", "OUTP", "OUTN", "IBIAS", "PD"]
-# capacitors: name, top plate, side (um), centre x
-CAPS = [("XC5", "latch_p", 3.0), ("XC4", "follow_n", 5.0), ("XC1", "pre_n", 11.3),
-        ("XC2", "pre_p", 11.3), ("XC3", "follow_p", 5.0), ("XC6", "latch_n", 3.0)]
+# capacitors, mirrored: name, top plate, side (um), the x of the AVSS stack under the bottom
+# plate; each centred on its top plate's column. The preamp loads' lie above the resistors; the
+# followers' over the third line, their bottom plates on its tie stripe, so that their columns
+# stay short
+CAPS = [("XC1", "pre_n", 11.3, None), ("XC2", "pre_p", 11.3, None)]
+NEAR_CAPS = [("XC4", "follow_n", 5.0, -5.5), ("XC3", "follow_p", 5.0, 5.5)]
+
+
+def tap(d, x0, y0, x1, y1, p_type):
+    """draw.Drawing.tap with its length trimmed by 5 nm where its contacts would fall off the
+    grid."""
+    x0, x1 = snap(x0), snap(x1)
+    n = int((x1 - x0 - 0.14 - 0.16 + 0.18) / 0.34 + 1e-6)
+    slack = (x1 - x0 - 0.14) - (n * 0.34 - 0.18)
+    if round(slack / 0.005) % 2:
+        x1 -= 0.005
+    d.tap(x0, y0, x1, y1, p_type)
+
+
+def cap_at(d, build_dir, klayout, name, net, side, cx, y0):
+    """One kit cmim centred on cx from y0 up; its top plate up to an island on the column at
+    cx, 2 um over the capacitor. Returns the island's y."""
+    cap = kit_pcell(build_dir, klayout, "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"},
+                    f"cmim_{name.lower()}")
+    d.cell.add(gdstk.Reference(cap, (snap(cx - side / 2), snap(y0))))
+    yi = y0 + side + 2.0
+    island(d, cx, yi, cx, y0 + side)
+    return yi
 
 
 def row(w, l, diffs, gates):
@@ -78,53 +123,56 @@ def lines():
               ["pre_n", "INP", "INN", "INN", "INP", "pre_n"]),
           row(2.0, 0.5, ["pre_p", "fold_p"], ["cascode"])],                # XM10
          [fet(0.2, 6.0, n, "cascode", "cascode")])                          # XMB4
+    # the gated set left and the gated reset right, mirrored; the output latch and the latch
+    # timing beyond the reset
     c = ("n", n,
-         [fet(0.5, 0.13, "OUTP", "OUTN", "outp_s"),                         # XM40
-          fet(0.5, 0.13, "outp_s", "set_b", n),                             # XM41
-          fet(0.5, 0.13, "set_b", "latch_p", "set_s"),                      # XM32
+         [fet(0.5, 0.13, "set_b", "latch_p", "set_s"),                      # XM32
           fet(0.5, 0.13, "set_s", "LAT", n)],                               # XM33
          [row(1.0, 2.0, [n, "follow_n"], ["IBIAS"]),                        # XM14
           row(0.6, 4.0, ["follow_n", "switched"], ["pre_n"]),               # XM12
-          fet(0.4, 1.0, n, "latch_n", "latch_p"),                           # XM18
-          fet(0.5, 0.13, "latch_p", "short", "latch_n"),                    # XM20
-          fet(0.4, 1.0, "latch_n", "latch_p", n),                           # XM19
+          fet(0.4, 1.0, n, "latch_n~", "latch_p"),                          # XM18
+          fet(0.5, 0.13, "latch_p", "short^", "latch_n"),                   # XM20
+          fet(0.4, 1.0, "latch_n", "latch_p~", n),                          # XM19
           row(0.6, 4.0, ["switched", "follow_p"], ["pre_p"]),               # XM11
           row(1.0, 2.0, ["follow_p", n], ["IBIAS"])],                       # XM13
          [fet(0.5, 0.13, n, "LAT", "reset_s"),                              # XM37
           fet(0.5, 0.13, "reset_s", "latch_n", "reset_b"),                  # XM36
-          fet(0.5, 0.13, n, "pd_b", "outn_t"),                              # XM47
-          fet(0.5, 0.13, "outn_t", "reset_b", "outn_s"),                    # XM45
-          fet(0.5, 0.13, "outn_s", "OUTP", "OUTN"),                         # XM44
+          fet(0.5, 0.13, n, "set_b", "outp_s"),                             # XM41
+          fet(0.5, 0.13, "outp_s", "OUTN", "OUTP"),                         # XM40
+          fet(0.5, 0.13, "OUTN", "OUTP", "outn_s"),                         # XM44
+          fet(0.5, 0.13, "outn_s", "reset_b", "outn_t"),                    # XM45
+          fet(0.5, 0.13, "outn_t", "pd_b", n),                              # XM47
           fet(0.3, 0.13, n, "LAT", "lat_b"),                                # XM24
           fet(0.3, 0.13, n, "lat_b", "lat_d"),                              # XM26
           fet(0.3, 0.13, n, "lat_d", "short")])                             # XM28
     # the latch's pmos pair in its own NWell on latch_tail
     d = ("p", p,
-         [fet(0.5, 0.3, "OUTP", "OUTN", p),                                 # XM39
-          fet(0.5, 0.3, "OUTP", "set_b", p),                                # XM38
-          fet(0.5, 0.3, "set_b", "latch_p", p),                             # XM31
+         [fet(0.5, 0.3, "set_b", "latch_p", p),                             # XM31
           fet(0.5, 0.3, "set_b", "LAT", p),                                 # XM30
-          fet(0.2, 2.0, "head", "latch_n", "latch_p")],                     # XM21
+          fet(0.2, 2.0, "head", "latch_n~", "latch_p")],                    # XM21
          [row(4.0, 0.6, ["latch_p", "latch_tail", "latch_n"], ["follow_n", "follow_p"])],
-         [fet(0.2, 2.0, "latch_n", "latch_p", "head"),                      # XM22
+         [fet(0.2, 2.0, "latch_n", "latch_p~", "head"),                     # XM22
           fet(0.5, 0.3, p, "LAT", "reset_b"),                               # XM34
           fet(0.5, 0.3, p, "latch_n", "reset_b"),                           # XM35
-          fet(0.5, 0.3, p, "reset_b", "OUTN"),                              # XM42
+          fet(0.5, 0.3, p, "set_b", "OUTP"),                                # XM38
+          fet(0.5, 0.3, p, "OUTN", "OUTP"),                                 # XM39
           fet(0.5, 0.3, p, "OUTP", "OUTN"),                                 # XM43
-          fet(0.5, 0.3, p, "pd_b", "OUTN"),                                 # XM46
-          fet(0.5, 0.13, "switched", "short", "head"),                      # XM23
-          row(4.0, 1.0, ["switched", "latch_tail"], ["bias_p"]),            # XM15
-          fet(0.5, 0.3, p, "LAT", "lat_b"),                                 # XM25
-          fet(0.5, 0.3, p, "lat_b", "lat_d"),                               # XM27
-          fet(0.5, 0.3, p, "lat_d", "short")])                              # XM29
+          fet(0.5, 0.3, p, "reset_b", "OUTN"),                              # XM42
+          fet(0.5, 0.3, p, "pd_b", "OUTN")])                                # XM46
+    # the latch's tail XM15 between the halves of the preamp's tail XM6, on the axis
     e = ("p", p, [],
-         [row(1.6, 1.0, ["switched", "tail_p", "switched", "tail_p", "switched"],
-              ["bias_p"] * 4)],                                             # XM6, 4 x 1.6 um
+         [row(1.6, 1.0, ["switched", "tail_p", "switched"], ["bias_p"] * 2),  # XM6, 2 x 1.6 um
+          row(2.0, 1.0, ["switched", "latch_tail", "switched"], ["bias_p"] * 2),  # XM15, 2 x 2 um
+          row(1.6, 1.0, ["switched", "tail_p", "switched"], ["bias_p"] * 2)],  # XM6, 2 x 1.6 um
          [row(2.0, 1.0, ["switched", "bias_p"], ["bias_p"]),                # XMB2
           row(1.0, 1.0, ["switched", "cascode"], ["bias_p"]),               # XMB3
           fet(0.5, 0.13, "switched", "pd_b", "bias_p"),                     # XMP4
           fet(6.0, 0.3, p, "PD", "switched"),                               # XMH
-          fet(0.5, 0.3, p, "PD", "pd_b")])                                  # XMP1
+          fet(0.5, 0.3, p, "PD", "pd_b"),                                   # XMP1
+          fet(0.5, 0.13, "switched", "short", "head"),                      # XM23
+          fet(0.5, 0.3, p, "LAT", "lat_b"),                                 # XM25
+          fet(0.5, 0.3, p, "lat_b", "lat_d"),                               # XM27
+          fet(0.5, 0.3, p, "lat_d", "short")])                              # XM29
     # XM4 (INP) fingers 1 and 4, XM5 (INN) fingers 2 and 3, 6 um each; dummies on fold_n; an
     # NWell of its own on tail_p
     f = ("p", "tail_p", [],
@@ -174,24 +222,54 @@ def build(build_dir, klayout):
             for net, tx, _ in dv.terminals():
                 if net not in RAILS:
                     reach.setdefault(net, set()).add(i)
-    needs = {net for net, chs in reach.items() if len(chs) > 1}
-    needs |= {"pre_n", "pre_p", "follow_n", "follow_p", "latch_p", "latch_n", "switched"}
+    needs = {net for net, chs in reach.items() if len(chs) > 1 and not net.endswith("~")}
+    needs |= {"pre_n", "pre_p", "follow_n", "follow_p", "switched", "short^"}
     needs |= set(PORTS)
-    col = {}
-    nl = nr = 0
-    for net in sorted(needs, key=lambda s: (s not in PORTS, s)):
-        if net in MIRRORED:
-            col[net] = [MIRRORED[net]]
-        elif net == "AVDD":
-            col[net] = [x_lo - 1.5 - 0.8, x_hi + 1.5]
-        elif net == "AVSS":
-            col[net] = [x_lo - 1.5]
-        elif net in LEFT:
-            col[net] = [x_lo - 1.5 - 0.8 * (2 + nl)]
-            nl += 1
-        else:
-            col[net] = [x_hi + 1.5 + 0.8 * (1 + nr)]
-            nr += 1
+    needs.discard("AVSS")
+    col = {"AVSS": [x_lo - 1.5], "AVDD": [x_lo - 2.3, x_hi + 1.5],
+           "LAT": [x_lo - 3.1, x_hi + 2.3]}
+    span = {}      # (net, x): channels the column serves, 6 the resistors, 7 the capacitors
+    for net, cs in col.items():
+        for cx in cs:
+            span[(net, cx)] = (0, 7)
+    fixed = {**MIRRORED, **TWIN}
+    for net in needs:
+        if net not in fixed:
+            continue
+        xs = [fixed[net]] if net in MIRRORED else [-TWIN[net], TWIN[net]]
+        col[net] = xs
+        for cx in xs:
+            chs = ONLY.get((net, cx), reach.get(net, {2}))
+            top = 7 if net in ("pre_n", "pre_p") else 6 if net == "switched" else max(chs)
+            span[(net, cx)] = (min(chs), top)
+    for cx in (-5.5, 5.5):                   # the near capacitors' AVSS stacks, on tie c
+        span[("AVSS", cx)] = (1.5, 1.5)
+
+    def free(x, lo, hi):
+        return all(abs(x - cx) > 0.8 - 1e-6 or b < lo or a > hi
+                   for (n, cx), (a, b) in span.items())
+
+    for net in sorted(needs - set(col)):
+        xs = sorted(tx for devs, _ in placed for dv in devs
+                    for n, tx, _ in dv.terminals() if n == net)
+        target = xs[len(xs) // 2]
+        lo, hi = min(reach[net]), max(reach[net])
+        for k in range(400):
+            x = snap(target + (k + 1) // 2 * 0.4 * (1 if k % 2 else -1))
+            if abs(x) >= X_KEEP and free(x, lo, hi):
+                break
+        col[net] = [x]
+        span[(net, x)] = (lo, hi)
+
+    def cols(net, i):
+        """The columns of net that serve channel i."""
+        out = []
+        for cx in col.get(net, []):
+            key = (net, cx) if (net, cx) in ONLY else (net, "side")
+            if i in ONLY.get(key, {i}):
+                out.append(cx)
+        return out
+
     x_left = min(min(v) for v in col.values()) - 1.0
     x_right = max(max(v) for v in col.values()) + 1.0
     lo_y, hi_y = {}, {}
@@ -219,11 +297,28 @@ def build(build_dir, klayout):
                     lo, hi = ch.get(net, (tx, tx))
                     ch[net] = (min(lo, tx), max(hi, tx))
         for net in ch:
-            for cx in col.get(net, []):
+            for cx in cols(net, i):
                 lo, hi = ch[net]
                 ch[net] = (min(lo, cx), max(hi, cx))
-        order = [n for a, b in PAIRS for n in (a, b) if n in ch]
-        order += sorted((n for n in ch if n not in order), key=lambda n: ch[n][0])
+        for a, (base, chs) in ALIAS.items():
+            if i in chs and base in ch:
+                for cx in cols(a, i):
+                    lo, hi = ch[base]
+                    ch[base] = (min(lo, cx), max(hi, cx))
+        own = {}
+        for dv in devs:
+            for net, tx, _ in dv.terminals():
+                own.setdefault(net, []).append(tx)
+        cross = [n for n in ch if n.endswith("~")]
+        for net in cross:
+            # on to the nearest terminal of its net
+            lo, hi = ch[net]
+            near = min(own[net[:-1]], key=lambda x: min(abs(x - lo), abs(x - hi)))
+            ch[net] = (min(lo, near), max(hi, near))
+        top_nets = [n for pair in TOP for n in pair] + cross
+        order = [n for a, b in PAIRS for n in (a, b) if n in ch and n not in top_nets]
+        order += sorted((n for n in ch if n not in order and n not in top_nets),
+                        key=lambda n: ch[n][0])
         ends, track = [], {}
         for net in order:
             lo, hi = ch[net]
@@ -235,35 +330,66 @@ def build(build_dir, klayout):
             else:
                 track[net] = len(ends)
                 ends.append(hi)
+        # the cross-coupled gates' tracks between two empty ones on each side, so that they
+        # see only each other
+        if cross:
+            ends += [math.inf] * 2
+            for net in sorted(cross):
+                track[net] = len(ends)
+                ends.append(math.inf)
+            ends += [math.inf] * 2
+        for a, b in TOP:
+            if a in ch and b in ch:
+                track[a] = len(ends)
+                ends.append(ch[a][1])
+                if ch[a][1] + 0.75 < ch[b][0]:
+                    track[b] = track[a]
+                else:
+                    track[b] = len(ends)
+                    ends.append(ch[b][1])
         y0 = ya + wmax + CLEAR
         ty = {net: y0 + PITCH * k for net, k in track.items()}
         for net, (lo, hi) in ch.items():
-            lo, hi = lo - 0.25, max(hi + 0.25, lo + 0.55)
-            d.m2_h(ty[net], lo, hi)
-            for cx in col.get(net, []):
+            grow = max(0.25, (0.8 - (hi - lo)) / 2)
+            d.m2_h(ty[net], lo - grow, hi + grow)
+            for cx in cols(net, i):
                 d.via2(cx, ty[net])
                 touch(net, cx, ty[net])
+            for a, (base, chs) in ALIAS.items():
+                if net == base and i in chs:
+                    for cx in cols(a, i):
+                        d.via2(cx, ty[net])
+                        touch(a, cx, ty[net])
         top = y0 + PITCH * (len(ends) - 1)
         # devices and stubs
+        joins = {net: 0 for net in cross}
         for dv in devs:
             for net, tx, ys, dr in dv.draw(d, ya):
                 if net in RAILS:
                     d.m1_v(tx, tie_y, ys)
-                else:
-                    d.m1_v(tx, min(ys, ty[net]), max(ys, ty[net]))
-                    d.via1(tx, ty[net])
+                    continue
+                d.m1_v(tx, min(ys, ty[net]), max(ys, ty[net]))
+                d.via1(tx, ty[net])
+                if net + "~" in joins:
+                    lo, hi = ch[net + "~"]
+                    if lo <= tx <= hi and ys < ty[net + "~"] < ty[net]:
+                        d.via1(tx, ty[net + "~"])
+                        joins[net + "~"] += 1
+        assert all(joins.values()), joins
         # ties, wells and implants
         core_x0 = min(dv.x for dv in groups["core"])
         core_x1 = max(dv.end for dv in groups["core"])
+        if i == 2:
+            tie_c = tie_y
         if rail == "AVSS":
-            d.tap(x_left, tie[0], x_right, tie[1], True)
+            tap(d, x_left, tie[0], x_right, tie[1], True)
             for cx in col["AVSS"]:
                 d.stack12(cx, tie_y)
                 touch("AVSS", cx, tie_y)
         elif rail == "tail_p" or i == 3:
             # the core in an NWell of its own, tied to its common source
             own = "tail_p" if rail == "tail_p" else "latch_tail"
-            d.tap(core_x0, tie[0], core_x1, tie[1], False)
+            tap(d, core_x0, tie[0], core_x1, tie[1], False)
             for dv in groups["core"]:
                 for net, tx in zip(dv.diffs, dv.dx):
                     if net == own:
@@ -276,7 +402,7 @@ def build(build_dir, klayout):
                                      ("right", core_x1 + 0.5 + 1.9 + 0.5, x_right)):
                     g = groups[name]
                     assert min(dv.x for dv in g) > x0 and max(dv.end for dv in g) < x1
-                    d.tap(x0, tie[0], x1, tie[1], False)
+                    tap(d, x0, tie[0], x1, tie[1], False)
                     d.rect(NWELL, x0 - 0.5, tie[0] - 0.4, x1 + 0.5, ya + wmax + 0.4)
                     d.rect(PSD, min(dv.x for dv in g) - 0.3, ya - 0.3,
                            max(dv.end for dv in g) + 0.3, ya + wmax + 0.3)
@@ -286,7 +412,7 @@ def build(build_dir, klayout):
                             touch("AVDD", cx, tie_y)
                 well_top = ya + wmax + 0.4
         else:
-            d.tap(x_left, tie[0], x_right, tie[1], False)
+            tap(d, x_left, tie[0], x_right, tie[1], False)
             d.rect(NWELL, x_left - 0.5, tie[0] - 0.4, x_right + 0.5, ya + wmax + 0.4)
             d.rect(PSD, min(dv.x for dv in devs) - 0.3, ya - 0.3,
                    max(dv.end for dv in devs) + 0.3, ya + wmax + 0.3)
@@ -301,11 +427,12 @@ def build(build_dir, klayout):
 
     # preamp loads: XR1 (switched to pre_n) left, XR2 (switched to pre_p) right, each four
     # segments in series, joined at alternate ends, the switched ends next to the axis
-    seg = kit_pcell(build_dir, klayout, "rppd", {"w": "0.5u", "l": f"{R_SEG:g}u", "b": "0"},
-                    "rppd_load")
     yr = y + 1.0
-    inner, outer = R_INNER - 0.28, R_INNER + R_SEG + 0.28
-    for side, net in ((-1, "pre_n"), (1, "pre_p")):
+    # each side's four segments of one length, made once by KLayout
+    for side, net, length in ((-1, "pre_n", R_SEG), (1, "pre_p", R_SEG)):
+        seg = kit_pcell(build_dir, klayout, "rppd", {"w": "0.5u", "l": f"{length:g}u", "b": "0"},
+                        f"rppd_{net}")
+        inner, outer = R_INNER - 0.28, R_INNER + length + 0.28
         for k in range(4):
             yc = yr + R_PITCH * k
             if side < 0:
@@ -323,32 +450,29 @@ def build(build_dir, klayout):
         d.m2_h(y3, min(side * inner, cx) - 0.15, max(side * inner, cx) + 0.15)
         d.via2(cx, y3)
         touch(net, cx, y3)
-    d.rect(M1, -inner - 0.15, yr - 0.15, inner + 0.15, yr + 0.15)
-    d.stack12(0.0, yr)
-    touch("switched", 0.0, yr)
+    d.rect(M1, -TWIN["switched"] - 0.2, yr - 0.15, TWIN["switched"] + 0.2, yr + 0.15)
+    for cx in col["switched"]:
+        d.stack12(cx, yr)
+        touch("switched", cx, yr)
 
-    # capacitors, bottom-aligned, mirrored; top plates up to an island on their column
+    # the preamp loads' capacitors above the resistors, bottom plates joined on Metal5 along
+    # their lower edge to the AVSS column
     yc0 = yr + 3 * R_PITCH + 3.0
-    x = -sum(s for _, _, s in CAPS) / 2 - 3.0 * (len(CAPS) - 1) / 2
-    strip = []
-    for name, net, side in CAPS:
-        cap = kit_pcell(build_dir, klayout, "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"},
-                        f"cmim_{name.lower()}")
-        d.cell.add(gdstk.Reference(cap, (snap(x), snap(yc0))))
-        cx = col[net][0]
-        assert x + 1.2 < cx < x + side - 1.2, (name, x, cx)
-        yi = yc0 + side + 2.0
-        island(d, cx, yi, cx, yc0 + side)
-        touch(net, cx, yi)
-        strip.append((x - 0.6, x + side + 0.6))
-        x += side + 3.0
-    # the bottom plates joined on Metal5 along their lower edge, to the AVSS column
     xa = col["AVSS"][0]
-    d.rect(M5, min(xa - 0.4, strip[0][0]), yc0 - 0.6, strip[-1][1], yc0 + 1.2)
+    for name, net, side, _ in CAPS:
+        cx = col[net][0]
+        touch(net, cx, cap_at(d, build_dir, klayout, name, net, side, cx, yc0))
+    d.rect(M5, xa - 0.4, yc0 - 0.6, col["pre_p"][0] + 11.3 / 2 + 0.6, yc0 + 1.2)
     d.stack35(xa, yc0 + 0.3, 1)
     touch("AVSS", xa, yc0 + 0.3)
-    top = yc0 + 11.3 + 3.5
-
+    # the followers' capacitors over the third line, each bottom plate down to the line's AVSS
+    # tie stripe
+    for name, net, side, xs in NEAR_CAPS:
+        cx = col[net][0]
+        touch(net, cx, cap_at(d, build_dir, klayout, name, net, side, cx, tie_c - 0.3))
+        d.stack12(xs, tie_c)
+        d.stack35(xs, tie_c, 1)
+        d.rect(M3, xs - 0.2, tie_c - 0.2, xs + 0.2, tie_c + 0.2)
     # Metal3 columns and port labels
     for (net, cx), lo in lo_y.items():
         hi = hi_y[(net, cx)]
