@@ -3,14 +3,18 @@
 
 Six transistor lines, each over its own tie stripe with its own Metal2 channel above it, from the
 bottom: the NMOS mirror on IBIAS (tail, folding sinks, bias), the NMOS input pair with the folding
-cascodes, the followers with their sinks and the latch's NMOS with the set, reset and output
-logic, the latch's PMOS with the PMOS logic, the PMOS tail and bias with the power-down header,
-and the PMOS input pair. Every pair that must match sits mirror-symmetric about the vertical axis
-x = 0, its two halves' nets on mirrored Metal3 columns; the bias, power-down and latch timing sit
-to the right. Both input pairs are ABBA with a dummy finger at each end. The PMOS input pair and
-the latch's PMOS pair each have an NWell of their own, tied to their common source. Above the
-lines lie the two preamp loads, each four rppd segments in series, mirrored, and above them the
-six MIM capacitors, mirrored, their bottom plates joined on Metal5 to AVSS.
+cascodes, the followers with their sinks and the latch's NMOS with the gated set and reset, the
+output latch and the NMOS latch timing, the latch's PMOS with the PMOS logic, the PMOS tails (the
+latch's between the halves of the preamp's) with the bias, the power-down header and the PMOS
+latch timing, and the PMOS input pair. Every pair that must match sits mirror-symmetric about the
+vertical axis x = 0, its two halves' nets on mirrored Metal3 columns and on mirrored halves of
+one track where the channel allows; the latch's nets take the top track of their channels, and
+the short reaches the reset switch straight down the axis. Other nets rise on Metal3 columns
+beside their devices, clear of the mirrored stretch. Both input pairs are ABBA with a dummy
+finger at each end. The PMOS input pair and the latch's PMOS pair each have an NWell of their
+own, tied to their common source. Above the lines lie the two preamp loads, each four rppd
+segments in series, mirrored, and above them their MIM capacitors; the followers' capacitors lie
+over the third line. Every bottom plate is on AVSS.
 
     python3 layout/comparator.py --out build/layout/comparator.gds
 """
@@ -23,7 +27,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import (CLEAR, M1, M2, M3, M5, NWELL, PITCH, PSD, RAILS, Drawing, Fet, Row,  # noqa: E402
+from draw import (CLEAR, M1, M3, M5, NWELL, PITCH, PSD, RAILS, Drawing, Fet, Row,  # noqa: E402
                   kit_pcell, snap, write_gds)
 from tia import island  # noqa: E402
 
