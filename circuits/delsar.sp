@@ -10,9 +10,9 @@ XTIA AVDD AVSS SUM VMID VDAC IBT PD tia
 XSH AVDD AVSS VIN TRK VH PD sample_hold
 * unity-gain buffers at the comparator's inputs: the hold capacitor then never supplies the gate
 * charge of the comparator's input pairs, which changes as they go from unbalanced to balanced;
-* the second, alike, makes both paths the same, so the buffers' offsets cancel where VDAC meets VH
-XBH AVDD AVSS VH VHB IBH PD hold_buffer
-XBD AVDD AVSS VDAC VDB IBD PD hold_buffer
+* the second, alike, makes both paths the same, so the buffers' offsets cancel where VDAC meets VH;
+* both are one drawn pair, each output on its own feedback input
+XBUF AVDD AVSS VH VHB VHB IBH VDAC VDB VDB IBD PD hold_buffer_pair
 XCMP AVDD AVSS VHB VDB LAT CMP CMPB IBC PD comparator
 
 * estimated wire loads between blocks

@@ -52,13 +52,13 @@ XRP gate_p comp_p AVSS rppd w=0.5u l=160u b=0 $ about 85 kohm: 100u gave 39 to 4
 XCP comp_p OUT cap_cmim w=10u l=10u $ about 150 fF each: crossover 2 to 21 MHz, under the folded cascode's inner poles, 69 to 75 degrees (buffer_loop); 75 fF gave 39 to 43 degrees at twice the slew rate
 XRN gate_n comp_n AVSS rppd w=0.5u l=160u b=0
 XCN comp_n OUT cap_cmim w=10u l=10u
-cw_out OUT AVSS 1f $ wire estimate
-cw_gate_p gate_p AVSS 1f $ wire estimate
-cw_gate_n gate_n AVSS 1f $ wire estimate
 
 .ends hold_buffer_amp
 
-* the unity-gain buffer: the amplifier with its output on its feedback input
-.subckt hold_buffer AVDD AVSS IN OUT IBIAS PD
-XA AVDD AVSS IN OUT OUT IBIAS PD hold_buffer_amp
-.ends hold_buffer
+* the two input buffers as one drawn cell (layout/hold_buffer.py), mirror images of each other so
+* their offsets track: copy 1 buffers the held level, copy 2 the DAC level; each copy's feedback
+* input is a port, joined to its output at the level above (unity gain) or opened by the loop bench
+.subckt hold_buffer_pair AVDD AVSS IN1 FB1 OUT1 IBIAS1 IN2 FB2 OUT2 IBIAS2 PD
+XA1 AVDD AVSS IN1 FB1 OUT1 IBIAS1 PD hold_buffer_amp
+XA2 AVDD AVSS IN2 FB2 OUT2 IBIAS2 PD hold_buffer_amp
+.ends hold_buffer_pair

@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+"""Layout of the two input buffers (circuits/hold_buffer.sp) in IHP SG13G2 as one mirrored pair,
+drawn with gdstk: the cell hold_buffer_pair holds the amplifier hold_buffer_amp twice, copy 1 as
+drawn and copy 2 reflected about the horizontal axis y = 0, so that every device of one faces its
+twin across the axis with its source and drain on the same side (current flows the same way in
+both), and the two copies' offsets track.
+
+hold_buffer_amp, bottom up from the axis: the nmos input pair (ABBA, 1 um fingers, dummies at both
+ends) on a substrate stripe that the mirrored copy shares; the pmos input pair (ABBA, 2 um
+fingers, dummies) in its own NWell on tail_p; two rows of the l = 4 um nmos mirror fingers,
+symmetric about their middles; the short nmos (bias diode, folding cascodes, class-ab nmos,
+power-down switch); the pmos on AVDD's well; the three pmos whose body is their own source, each in
+a well of its own. Every finger is one contacted transistor, source left and drain right; each
+row's nets run as Metal2 tracks above it into Metal3 trunks at the right, where the two copies'
+AVDD, AVSS and PD trunks meet on the axis. The Miller capacitors lie on Metal5/TopMetal1 over the
+trunks; the nulling resistors are straight rppd strips in series, four a resistor, between two
+dummy strips on AVSS, beside the trunks.
+
+    python3 layout/hold_buffer.py --out build/layout/hold_buffer.gds
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from draw import (M1, M3, M4, M5, NWELL, PITCH, PSD, TM1, TV1, V3, Drawing,  # noqa: E402
+                  kit_pcell, mos, snap, write_gds)
+
+GAP = 0.44        # Activ to Activ along a row
+TIE = 0.36        # tie stripe: a contact and 0.1 around
+
+# the nulling resistors, 0.5 x 160 um each, drawn as four straight 40 um strips in series (the
+# series strips add up to the schematic's length)
+R_W, R_SEG, R_N = 0.5, 40.0, 4
+R_PITCH = 1.6     # strip to strip
+CAP = 10.0        # Miller capacitors, 10 x 10 um each
+
+
+def dev(w, l, s, g, d):
+    return {"w": w, "l": l, "S": s, "G": g, "D": d}
+
+
+def dummy(w, l):
+    return {"w": w, "l": l, "dummy": True}
+
+
+def rows():
+    """Bands bottom up; each band is a list of segments (kind, rail, devices, x). A segment's
+    rail is the net of its tie stripe: a substrate stripe (n), or the well's own tie (p)."""
+    # input pairs: XM1 (FB) and XM2 (IN) as two 1 um fingers each, XM3 (FB) and XM4 (IN) as two
+    # 2 um fingers each, so each pair is common centroid (ABBA); w, l and the sum of fingers as in
+    # the schematic
+    nin = ([dummy(1.0, 0.5)]
+           + [dev(1.0, 0.5, "tail_n", g, d) for g, d in
+              (("FB", "fold_1"), ("IN", "fold_2"), ("IN", "fold_2"), ("FB", "fold_1"))]
+           + [dummy(1.0, 0.5)])
+    pin = ([dummy(2.0, 0.5)]
+           + [dev(2.0, 0.5, "tail_p", g, d) for g, d in
+              (("FB", "sink_1"), ("IN", "sink_2"), ("IN", "sink_2"), ("FB", "sink_1"))]
+           + [dummy(2.0, 0.5)])
+    # l = 4 um nmos on the gate line mirror, one 1 um finger a letter: B the diode XMB1 (5),
+    # 1 and 2 the sinks XMN1 and XMN2, T the tail XMTN; each row symmetric about its middle
+    m4 = {"B": ("mirror",), "1": ("sink_1",), "2": ("sink_2",), "T": ("tail_n",)}
+    mir = ([dummy(1.0, 4.0)]
+           + [dev(1.0, 4.0, "AVSS", "mirror", m4[c][0]) for c in "12BBBBB21"]
+           + [dummy(1.0, 4.0)])
+    # the output sink XMOL (2 fingers), the tail's second half, and the three 0.5 um bias sinks
+    mir2 = ([dummy(1.0, 4.0), dev(1.0, 4.0, "AVSS", "gate_n", "OUT"),
+             dev(1.0, 4.0, "AVSS", "mirror", "tail_n"),
+             dev(0.5, 4.0, "AVSS", "mirror", "bias_p"),      # XMB2
+             dev(0.5, 4.0, "AVSS", "mirror", "bias_c"),      # XMB4
+             dev(0.5, 4.0, "AVSS", "mirror", "bias_ab"),     # XMB6
+             dev(1.0, 4.0, "AVSS", "mirror", "tail_n"),
+             dev(1.0, 4.0, "AVSS", "gate_n", "OUT"), dummy(1.0, 4.0)])
+    short = ([dev(1.0, 1.0, "mirror", "IBIAS", "IBIAS") for _ in range(5)]   # XMB0, 5 fingers
+             + [dev(0.3, 0.5, "sink_1", "IBIAS", "mirror_n"),                # XMNC1
+                dev(0.3, 0.5, "sink_2", "IBIAS", "gate_n"),                  # XMNC2
+                dev(0.5, 1.0, "mirror_n", "IBIAS", "mirror_p"),              # XMAN1
+                dev(0.5, 1.0, "gate_n", "IBIAS", "gate_p"),                  # XMAN
+                dev(0.5, 0.13, "AVSS", "PD", "IBIAS")])                      # XMP0
+    pmos = ([dev(4.0, 0.3, "AVDD", "PD", "switched")]                        # XMH
+            + [dev(1.0, 2.0, "switched", "bias_p", "tail_p") for _ in range(4)]  # XMTP
+            + [dev(1.0, 2.0, "switched", "bias_p", "bias_p"),                # XMB3
+               dev(0.5, 2.0, "switched", "bias_c", "bias_c"),                # XMB5
+               dev(1.0, 0.5, "switched", "replica_p", "replica_p"),          # XMB7
+               dev(2.0, 0.5, "switched", "mirror_p", "fold_1"),              # XMP1
+               dev(2.0, 0.5, "switched", "mirror_p", "fold_2"),              # XMP2
+               dev(2.0, 0.5, "fold_1", "bias_c", "mirror_p"),                # XMPC1
+               dev(2.0, 0.5, "fold_2", "bias_c", "gate_p"),                  # XMPC2
+               dev(4.0, 0.5, "switched", "gate_p", "OUT")])                  # XMO
+    # pmos with the body on the source: the replica XMB8 and the class-ab pmos XMAP1 and XMAP
+    wells = [("p", "replica_p", [dev(1.0, 0.5, "replica_p", "bias_ab", "bias_ab")], 0.0),
+             ("p", "mirror_p", [dev(1.0, 0.5, "mirror_p", "bias_ab", "mirror_n")], 6.0),
+             ("p", "gate_p", [dev(1.0, 0.5, "gate_p", "bias_ab", "gate_n")], 12.0)]
+    return [[("n", "AVSS", nin, 0.0)], [("p", "tail_p", pin, 0.0)],
+            [("n", "AVSS", mir, 0.0)], [("n", "AVSS", mir2, 0.0)],
+            [("n", "AVSS", short, 0.0)], [("p", "AVDD", pmos, 0.0)], wells]
+
+
+def draw_band(d, segments, y, rail_track, tie_x1=None):
+    """Segments side by side from y up, each with its tie stripe; the band's nets on Metal2 tracks
+    above. rail_track: each tie reaches its net's track at its left end (else the caller joins
+    the stripes at the right). Returns tracks {net: y}, spans {net: (x0, x1)}, the ties
+    [(rail, y, x_end)] and the band's top."""
+    ya = {}
+    order = []
+    for kind, rail, devs, x0 in segments:
+        ya[x0] = y + TIE + (0.9 if kind == "p" else 0.6)
+        if rail_track and rail not in order:
+            order.append(rail)
+        for v in devs:
+            if v.get("dummy"):
+                continue
+            for t in ("G", "D", "S"):
+                if v[t] != rail and v[t] not in order:
+                    order.append(v[t])
+    wmax = max(v["w"] for _, _, devs, _ in segments for v in devs)
+    y_dev = max(ya.values())
+    tracks = {net: y_dev + wmax + 0.75 + PITCH * i for i, net in enumerate(order)}
+    span, ties = {}, []
+
+    def reach(net, x):
+        lo, hi = span.get(net, (x, x))
+        span[net] = (min(lo, x), max(hi, x))
+
+    for kind, rail, devs, x0 in segments:
+        p = kind == "p"
+        yd = ya[x0]
+        x = x0 + 0.4
+        placed = []
+        for v in devs:
+            term = mos(d, x, yd, v["w"], v["l"], gate_up=True)
+            if v["w"] < 0.4:
+                # a narrow finger's one contact needs its Metal1 over it, 0.05 beyond each end
+                for cx in (term["S"][0], term["D"][0]):
+                    d.rect(M1, cx - 0.08, yd + 0.02, cx + 0.08, yd + v["w"] - 0.02)
+            placed.append((v, term))
+            x += term["len"] + GAP
+        x_end = x - GAP
+        tie_y = y + TIE / 2
+        d.tap(x0, y, tie_x1 if tie_x1 else x_end + 0.4, y + TIE, not p)
+        ties.append((rail, tie_y, x_end))
+        if p:
+            d.rect(PSD, x0 + 0.1, yd - 0.3, x_end + 0.3, yd + wmax + 0.3)
+            d.rect(NWELL, x0 - 0.4, y - 0.4, x_end + 0.8, yd + wmax + 0.6)
+        if rail_track:
+            d.m1_v(x0 + 0.12, tie_y, tracks[rail])
+            d.via1(x0 + 0.12, tracks[rail])
+            reach(rail, x0 + 0.12)
+        for v, term in placed:
+            ends = [(t, term[t]) for t in ("S", "G", "D")]
+            if v.get("dummy"):
+                # every node on a strap above the device, and the source down to the tie
+                st = yd + v["w"] + 0.55
+                sx, dx = term["S"][0], term["D"][0]
+                d.rect(M1, sx - 0.08, st - 0.08, dx + 0.08, st + 0.08)
+                d.m1_v(sx, tie_y, st + 0.08)
+                for _, (tx, ty) in ends[1:]:
+                    d.m1_v(tx, ty, st + 0.08)
+                continue
+            for t, (tx, ty) in ends:
+                net = v[t]
+                if net == rail:
+                    d.m1_v(tx, tie_y, ty)
+                else:
+                    d.m1_v(tx, ty, tracks[net])
+                    d.via1(tx, tracks[net])
+                    reach(net, tx)
+    top = y_dev + wmax + 0.75 + PITCH * (len(order) - 1)
+    return tracks, span, ties, top
+
+
+# Metal3 trunks, left to right: the shared rails and PD first (they run down to the axis), the
+# output under the Miller capacitors, the compensation nodes last, beside the capacitors
+TRUNKS = ["AVSS", "AVDD", "PD", "IBIAS", "IN", "FB", "OUT", "switched", "mirror", "tail_n",
+          "tail_p", "fold_1", "fold_2", "sink_1", "sink_2", "mirror_p", "mirror_n", "gate_p",
+          "gate_n", "bias_p", "bias_c", "bias_ab", "replica_p", "comp_p", "comp_n"]
+SHARED = ("AVSS", "AVDD", "PD")
+PORTS = ("AVSS", "AVDD", "PD", "IBIAS", "IN", "FB", "OUT")
+
+
+def via3(d, x, y):
+    d.rect(V3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    d.rect(M3, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    d.rect(M4, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def island(d, x, y, plate_x):
+    """A capacitor's top plate reaches (x, y) on a TopMetal1 strip; there a TopVia1 onto a Metal5
+    island and the stack down to Metal3."""
+    d.rect(TM1, plate_x, y - 0.9, x + 1.2, y + 0.9)
+    d.rect(TV1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    d.rect(M5, x - 0.4, y - 0.6, x + 0.4, y + 0.6)
+    d.stack35(x, y, 1)
+
+
+def build_amp(build, klayout, name, l_seg):
+    d = Drawing(name)
+    bands = rows()
+    right = max(x0 + 0.4 + sum(mos_len(v) + GAP for v in devs) for b in bands
+                for _, _, devs, x0 in b)
+    trunk_x = {net: right + 1.5 + 0.8 * i for i, net in enumerate(TRUNKS)}
+    x_res = trunk_x[TRUNKS[-1]] + 2.5          # first (dummy) resistor strip
+    x_res_end = x_res + R_PITCH * (2 * R_N + 1) + R_W
+    reach = {}
+
+    def at(net, yy):
+        lo, hi = reach.get(net, (yy, yy))
+        reach[net] = (min(lo, yy), max(hi, yy))
+
+    # the first stripe is centred on the axis, so the mirrored copy's stripe falls on it
+    y = -TIE / 2
+    prev = None
+    for i, band in enumerate(bands):
+        kinds = {s[0] for s in band}
+        if prev is not None:
+            y += 2.4 if (prev == {"p"} and kinds == {"p"}) else 1.0
+        # the first band's substrate stripe runs on under the resistors, whose dummies it ties
+        tracks, span, ties, top = draw_band(d, band, y, rail_track=len(band) > 1,
+                                            tie_x1=x_res_end + 1.0 if i == 0 else None)
+        for net, ty in tracks.items():
+            lo, hi = span[net]
+            tx = trunk_x[net]
+            d.m2_h(ty, lo - 0.25, tx + 0.2)
+            d.via2(tx, ty)
+            at(net, ty)
+        if len(band) == 1:
+            rail, tie_y, x_end = ties[0]
+            tx = trunk_x[rail]
+            if i > 0:
+                d.rect(M1, x_end, tie_y - 0.13, tx + 0.2, tie_y + 0.13)
+            d.stack12(tx, tie_y)
+            at(rail, tie_y)
+        y = top
+        prev = kinds
+    y_rows = y
+
+    # nulling resistors: strips 1..4 XRP (gate_p to comp_p), 5..8 XRN (gate_n to comp_n), joined
+    # at alternate ends; strips 0 and 9 are dummies on AVSS
+    seg = kit_pcell(build, klayout, "rppd", {"w": f"{R_W:g}u", "l": f"{l_seg:g}u", "b": "0"},
+                    f"rppd_{name}")
+    yr = 4.0
+    lo_h, hi_h = yr - 0.28, yr + l_seg + 0.28      # head centres
+    xs = [x_res + R_PITCH * k for k in range(2 * R_N + 2)]
+    for k, xk in enumerate(xs):
+        d.cell.add(gdstk.Reference(seg, (snap(xk), yr)))
+    for first in (1, 1 + R_N):
+        for j in range(R_N - 1):
+            a, b = xs[first + j], xs[first + j + 1]
+            hy = hi_h if j % 2 == 0 else lo_h
+            d.rect(M1, a + 0.02, hy - 0.15, b + R_W - 0.02, hy + 0.15)
+    # dummies: the lower head down to the substrate stripe, the upper one round the outside
+    for xk, side in ((xs[0], -1), (xs[-1], +1)):
+        xc = xk + R_W / 2
+        xo = xc + side * 1.0
+        d.m1_v(xc, 0.0, lo_h)
+        d.rect(M1, min(xc, xo) - 0.1, hi_h - 0.15, max(xc, xo) + 0.1, hi_h + 0.15)
+        d.m1_v(xo, 0.0, hi_h + 0.15, w=0.2)
+    # the four ends down on Metal3, then across on Metal4 to their trunks
+    ends = [("gate_p", xs[1]), ("comp_p", xs[R_N]), ("gate_n", xs[R_N + 1]),
+            ("comp_n", xs[2 * R_N])]
+    for k, (net, xk) in enumerate(ends):
+        xc = xk + R_W / 2
+        yk = 1.0 + 0.6 * k
+        d.stack12(xc, lo_h)
+        d.m3_v(xc, yk - 0.2, lo_h + 0.2, w=0.3)
+        via3(d, xc, yk)
+        d.rect(M4, trunk_x[net] - 0.15, yk - 0.15, xc + 0.15, yk + 0.15)
+        via3(d, trunk_x[net], yk)
+        at(net, yk)
+
+    # Miller capacitors over the trunks, bottom plates on OUT, top plates out to the right
+    cmim = kit_pcell(build, klayout, "cmim", {"w": f"{CAP:g}u", "l": f"{CAP:g}u"},
+                     f"cmim_{name}")
+    cap_x = trunk_x["IBIAS"]
+    for net, cy in (("comp_p", 6.0), ("comp_n", 6.0 + CAP + 3.0)):
+        d.cell.add(gdstk.Reference(cmim, (snap(cap_x), cy)))
+        d.stack35(trunk_x["OUT"], cy + 1.0, 3)
+        at("OUT", cy + 1.0)
+        island(d, trunk_x[net], cy + CAP / 2, cap_x + CAP / 2)
+        at(net, cy + CAP / 2)
+
+    top = max(y_rows, yr + l_seg + 1.0, 6.0 + 2 * CAP + 4.0) + 1.0
+    for net, x in trunk_x.items():
+        lo, hi = reach[net]
+        if net in SHARED:
+            lo = 0.0
+        if net in PORTS:
+            hi = top
+        d.m3_v(x, lo - 0.2, hi + 0.2)
+    return d.cell, trunk_x, top
+
+
+def mos_len(v):
+    return 0.07 + 0.16 + 0.25 + v["l"] + 0.25 + 0.16 + 0.07
+
+
+def build_pair(build, klayout):
+    amp, trunk_x, top = build_amp(build, klayout, "hold_buffer_amp", R_SEG)
+    pair = gdstk.Cell("hold_buffer_pair")
+    pair.add(gdstk.Reference(amp))
+    pair.add(gdstk.Reference(amp, x_reflection=True))
+    d = Drawing("labels")
+    d.cell = pair
+    yl = top - 0.3
+    for net in ("AVDD", "AVSS", "PD"):
+        d.label(net, trunk_x[net], yl)
+    for net in ("IN", "FB", "OUT", "IBIAS"):
+        d.label(net + "1", trunk_x[net], yl)
+        d.label(net + "2", trunk_x[net], -yl)
+    return pair
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/layout/hold_buffer.gds", help="GDS to write")
+    ap.add_argument("--klayout", default="klayout")
+    args = ap.parse_args()
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_gds(out, build_pair(out.parent, args.klayout))
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
