@@ -20,7 +20,6 @@ vh VH 0 0.6
 vdac VDAC 0 0.6
 
 * the comparator as the top drives it: the opened buffer on INP, the DAC side's buffer on INN
-xbd AVDD 0 VDAC VDB IBD PD hold_buffer
 xcmp AVDD 0 VB VDB LAT CMP CMPB IBC PD comparator
 vlat LAT 0 0
 cw_vhb VB 0 20f
@@ -29,8 +28,9 @@ cw_cmp CMP 0 20f
 * with LAT high and both inputs alike the latch rests at its balanced point, as a decision at
 * balance starts
 
-* the buffer opened between amplifier output A and feedback input B
-xamp AVDD 0 VH VB A IBH PD hold_buffer_amp
+* the drawn pair: the held level's buffer opened between its amplifier output A and its feedback
+* input B, the DAC side's buffer with its output on its feedback input
+xbuf AVDD 0 VH VB A IBH VDAC VDB VDB IBD PD hold_buffer_pair
 vx VB A dc 0 ac 0
 ii 0 A dc 0 ac 0
 

@@ -35,8 +35,8 @@ xhold inp 0 cap_cmim w=18.2u l=18.2u
 vinn_ac cm inn_source dc 0 ac 1
 rinn inn_source inn 1k noisy=0
 
-* the comparator as the top has it, for the hold disturbance: hold capacitor -> hold_buffer -> INP,
-* DAC -> hold_buffer -> INN; the hold at 0.31 V opens 100 ns before latch 12, then the DAC steps
+* the comparator as the top has it, for the hold disturbance: hold capacitor -> one buffer of the
+* pair -> INP, DAC -> the other -> INN; the hold at 0.31 V opens 100 ns before latch 12, then the DAC steps
 * from VMID by 16.5, 8, 4, 2 and 1 LSB towards it, 290 ns before latches 13 to 17
 vheld held_source 0 0.31
 rheld held_source held_switch 10k noisy=0
@@ -49,8 +49,7 @@ rdac dac_source dac 1k noisy=0
 xmo_held ibias_held mirror bench bench sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmo_dac ibias_dac mirror bench bench sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmo_chain ibias_chain mirror bench bench sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbuf_held bench 0 held inp_chain ibias_held pd hold_buffer
-xbuf_dac bench 0 dac inn_chain ibias_dac pd hold_buffer
+xbuf_chain bench 0 held inp_chain inp_chain ibias_held dac inn_chain inn_chain ibias_dac pd hold_buffer_pair
 xcmp_chain bench 0 inp_chain inn_chain lat outp_chain outn_chain ibias_chain pd comparator
 cw_inp_chain inp_chain 0 20f
 cw_inn_chain inn_chain 0 20f

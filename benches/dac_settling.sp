@@ -30,9 +30,10 @@ xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC IBH IBD bias
 xdac AVDD 0 SUM PEN LOW LOW LOW LOW PEN NEN LOW LOW LOW LOW NEN VBN VBP VCN VCP PD dac_core
 .include $ROOT/circuits/tia_top.sp
 xtia AVDD 0 SUM VMID VDAC IBT PD tia
-* VDAC loaded as in the top, by the comparator's buffer, itself loaded by the comparator
-xbd AVDD 0 VDAC VDB IBD PD hold_buffer
-xcmp AVDD 0 VMID VDB LAT OUTP OUTN IBC PD comparator
+* VDAC loaded as in the top, by the comparator's buffer, itself loaded by the comparator; the
+* held side's buffer of the same drawn pair holds VMID
+xbuf AVDD 0 VMID VHB VHB IBH VDAC VDB VDB IBD PD hold_buffer_pair
+xcmp AVDD 0 VHB VDB LAT OUTP OUTN IBC PD comparator
 vlat LAT 0 0
 
 .options method=gear reltol=1e-4

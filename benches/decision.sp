@@ -43,8 +43,7 @@ vdac dac_source 0 pwl(0 {vmid} 1868n {vmid} 1869n {vmid - 16.5*lsb} 2454n {vmid 
 vdac_ac dac_source dac_ac dc 0 ac 1
 rdac dac_ac dac 1k noisy=0
 
-xbh avdd 0 held held_b ibias_h pd hold_buffer
-xbd avdd 0 dac dac_b ibias_d pd hold_buffer
+xbuf avdd 0 held held_b held_b ibias_h dac dac_b dac_b ibias_d pd hold_buffer_pair
 xcmp avdd 0 held_b dac_b lat outp outn ibias_c pd comparator
 cw_held_b held_b 0 20f
 cw_dac_b dac_b 0 20f

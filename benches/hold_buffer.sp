@@ -6,7 +6,8 @@ hold_buffer: offset over the input range, step settling, supply, power-down and 
 .csparam lsbc={span/64}
 .options method=gear reltol=1e-4
 
-* supplies: the buffer under test has its own AVDD
+* supplies: the drawn pair under test has its own AVDD, shared by its two alike buffers, so one
+* buffer's supply current is half the pair's
 vavdd avdd 0 {vdd}
 vbench bench 0 {vdd}
 vdvdd dvdd 0 {vdd}
@@ -67,9 +68,8 @@ cpd pd_b 0 100f
 xpd pd pd_b dvdd 0 sg13g2_inv_1
 vcmp_pd cmp_pd 0 0
 
-* the buffer under test drives the comparator's INP, a matched buffer drives INN from the DAC
-xdut avdd 0 hold inp ibias pd hold_buffer
-xdac bench 0 dac inn ibias_dac cmp_pd hold_buffer
+* the buffer under test drives the comparator's INP, its twin in the pair drives INN from the DAC
+xpair avdd 0 hold inp inp ibias dac inn inn ibias_dac pd hold_buffer_pair
 xcmp bench 0 inp inn lat outp outn ibias_cmp cmp_pd comparator
 cw_inp inp 0 20f
 cw_inn inn 0 20f
@@ -104,8 +104,8 @@ echo "noise_uv = $&noise_uv"
 alter @vpd_b[pwl] = [ 0 0 2e-6 0 2.001e-6 $&vddc ]
 
 tran 0.2n 26.75u
-* AVDD plus the current into the IBIAS pin
-let isupply = -i(vavdd) + i(vibias)
+* half the pair's AVDD plus the current into the IBIAS pin of the buffer under test
+let isupply = -i(vavdd)/2 + i(vibias)
 
 * power-down current, AVDD and the IBIAS pin, 1 to 2 us after PD rose
 let ipd = -1

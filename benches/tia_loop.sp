@@ -26,9 +26,10 @@ vp5 PEN5 0 0
 
 xbias AVDD 0 IREF PD VBN VBP VCN VCP IBT IBC IBH IBD bias
 xdac AVDD 0 SUM PEN0 PEN1 PEN2 PEN3 PEN4 PEN5 NEN0 NEN1 NEN2 NEN3 NEN4 NEN5 VBN VBP VCN VCP PD dac_core
-* VDAC's load in the top: the comparator's buffer, itself loaded by the comparator
-xbd AVDD 0 VA VDB IBD PD hold_buffer
-xcmp AVDD 0 VH VDB LAT OUTP OUTN IBC PD comparator
+* VDAC's load in the top: the comparator's buffer, itself loaded by the comparator; the held
+* side's buffer of the same drawn pair holds VMID
+xbuf AVDD 0 VH VHB VHB IBH VA VDB VDB IBD PD hold_buffer_pair
+xcmp AVDD 0 VHB VDB LAT OUTP OUTN IBC PD comparator
 vh VH 0 {vmid}
 vlat LAT 0 0
 

@@ -36,6 +36,7 @@ TIE = 0.36        # tie stripe: a contact and 0.1 around
 # series strips add up to the schematic's length)
 R_W, R_SEG, R_N = 0.5, 40.0, 4
 R_PITCH = 1.6     # strip to strip
+R_Y = 4.0         # lower end of the strips, above the Metal4 runs to the trunks
 CAP = 10.0        # Miller capacitors, 10 x 10 um each
 
 
@@ -174,10 +175,10 @@ def draw_band(d, segments, y, rail_track, tie_x1=None):
 
 
 # Metal3 trunks, left to right: the shared rails and PD first (they run down to the axis), the
-# output under the Miller capacitors, the compensation nodes last, beside the capacitors
+# output under the Miller capacitors, the output gates and compensation nodes last, beside them
 TRUNKS = ["AVSS", "AVDD", "PD", "IBIAS", "IN", "FB", "OUT", "switched", "mirror", "tail_n",
-          "tail_p", "fold_1", "fold_2", "sink_1", "sink_2", "mirror_p", "mirror_n", "gate_p",
-          "gate_n", "bias_p", "bias_c", "bias_ab", "replica_p", "comp_p", "comp_n"]
+          "tail_p", "fold_1", "fold_2", "sink_1", "sink_2", "mirror_p", "mirror_n", "bias_p",
+          "bias_c", "bias_ab", "replica_p", "gate_p", "gate_n", "comp_p", "comp_n"]
 SHARED = ("AVSS", "AVDD", "PD")
 PORTS = ("AVSS", "AVDD", "PD", "IBIAS", "IN", "FB", "OUT")
 
@@ -197,9 +198,43 @@ def island(d, x, y, plate_x):
     d.stack35(x, y, 1)
 
 
-def build_amp(build, klayout, name, l_seg):
+def nulling_resistors(d, build, klayout, name, x_res, l_seg, trunk_x, at):
+    """XRP (gate_p to comp_p) as strips 1..4 and XRN (gate_n to comp_n) as strips 5..8 from x_res
+    rightwards, joined at alternate ends; strips 0 and 9 are dummies on AVSS. Each resistor's two
+    ends go down on Metal3, then across on Metal4 to their trunks."""
+    seg = kit_pcell(build, klayout, "rppd", {"w": f"{R_W:g}u", "l": f"{l_seg:g}u", "b": "0"},
+                    f"rppd_{name}")
+    lo_h, hi_h = R_Y - 0.28, R_Y + l_seg + 0.28      # head centres
+    xs = [x_res + R_PITCH * k for k in range(2 * R_N + 2)]
+    for xk in xs:
+        d.cell.add(gdstk.Reference(seg, (snap(xk), R_Y)))
+    for first in (1, 1 + R_N):
+        for j in range(R_N - 1):
+            a, b = xs[first + j], xs[first + j + 1]
+            hy = hi_h if j % 2 == 0 else lo_h
+            d.rect(M1, a + 0.02, hy - 0.15, b + R_W - 0.02, hy + 0.15)
+    # dummies: the lower head down to the substrate stripe, the upper one round the outside
+    for xk, side in ((xs[0], -1), (xs[-1], +1)):
+        xc = xk + R_W / 2
+        xo = xc + side * 1.0
+        d.m1_v(xc, 0.0, lo_h)
+        d.rect(M1, min(xc, xo) - 0.1, hi_h - 0.15, max(xc, xo) + 0.1, hi_h + 0.15)
+        d.m1_v(xo, 0.0, hi_h + 0.15, w=0.2)
+    ends = [("gate_p", xs[1]), ("comp_p", xs[R_N]), ("gate_n", xs[R_N + 1]),
+            ("comp_n", xs[2 * R_N])]
+    for k, (net, xk) in enumerate(ends):
+        xc = xk + R_W / 2
+        yk = 1.0 + 0.6 * k
+        d.stack12(xc, lo_h)
+        d.m3_v(xc, yk - 0.2, lo_h + 0.2, w=0.3)
+        via3(d, xc, yk)
+        d.rect(M4, trunk_x[net] - 0.15, yk - 0.15, xc + 0.15, yk + 0.15)
+        via3(d, trunk_x[net], yk)
+        at(net, yk)
+
+
+def build_amp(build, klayout, name, bands, l_seg=R_SEG):
     d = Drawing(name)
-    bands = rows()
     right = max(x0 + 0.4 + sum(mos_len(v) + GAP for v in devs) for b in bands
                 for _, _, devs, x0 in b)
     trunk_x = {net: right + 1.5 + 0.8 * i for i, net in enumerate(TRUNKS)}
@@ -238,39 +273,7 @@ def build_amp(build, klayout, name, l_seg):
         prev = kinds
     y_rows = y
 
-    # nulling resistors: strips 1..4 XRP (gate_p to comp_p), 5..8 XRN (gate_n to comp_n), joined
-    # at alternate ends; strips 0 and 9 are dummies on AVSS
-    seg = kit_pcell(build, klayout, "rppd", {"w": f"{R_W:g}u", "l": f"{l_seg:g}u", "b": "0"},
-                    f"rppd_{name}")
-    yr = 4.0
-    lo_h, hi_h = yr - 0.28, yr + l_seg + 0.28      # head centres
-    xs = [x_res + R_PITCH * k for k in range(2 * R_N + 2)]
-    for k, xk in enumerate(xs):
-        d.cell.add(gdstk.Reference(seg, (snap(xk), yr)))
-    for first in (1, 1 + R_N):
-        for j in range(R_N - 1):
-            a, b = xs[first + j], xs[first + j + 1]
-            hy = hi_h if j % 2 == 0 else lo_h
-            d.rect(M1, a + 0.02, hy - 0.15, b + R_W - 0.02, hy + 0.15)
-    # dummies: the lower head down to the substrate stripe, the upper one round the outside
-    for xk, side in ((xs[0], -1), (xs[-1], +1)):
-        xc = xk + R_W / 2
-        xo = xc + side * 1.0
-        d.m1_v(xc, 0.0, lo_h)
-        d.rect(M1, min(xc, xo) - 0.1, hi_h - 0.15, max(xc, xo) + 0.1, hi_h + 0.15)
-        d.m1_v(xo, 0.0, hi_h + 0.15, w=0.2)
-    # the four ends down on Metal3, then across on Metal4 to their trunks
-    ends = [("gate_p", xs[1]), ("comp_p", xs[R_N]), ("gate_n", xs[R_N + 1]),
-            ("comp_n", xs[2 * R_N])]
-    for k, (net, xk) in enumerate(ends):
-        xc = xk + R_W / 2
-        yk = 1.0 + 0.6 * k
-        d.stack12(xc, lo_h)
-        d.m3_v(xc, yk - 0.2, lo_h + 0.2, w=0.3)
-        via3(d, xc, yk)
-        d.rect(M4, trunk_x[net] - 0.15, yk - 0.15, xc + 0.15, yk + 0.15)
-        via3(d, trunk_x[net], yk)
-        at(net, yk)
+    nulling_resistors(d, build, klayout, name, x_res, l_seg, trunk_x, at)
 
     # Miller capacitors over the trunks, bottom plates on OUT, top plates out to the right
     cmim = kit_pcell(build, klayout, "cmim", {"w": f"{CAP:g}u", "l": f"{CAP:g}u"},
@@ -283,7 +286,7 @@ def build_amp(build, klayout, name, l_seg):
         island(d, trunk_x[net], cy + CAP / 2, cap_x + CAP / 2)
         at(net, cy + CAP / 2)
 
-    top = max(y_rows, yr + l_seg + 1.0, 6.0 + 2 * CAP + 4.0) + 1.0
+    top = max(y_rows, R_Y + R_SEG + 1.0, 6.0 + 2 * CAP + 4.0) + 1.0
     for net, x in trunk_x.items():
         lo, hi = reach[net]
         if net in SHARED:
@@ -299,7 +302,7 @@ def mos_len(v):
 
 
 def build_pair(build, klayout):
-    amp, trunk_x, top = build_amp(build, klayout, "hold_buffer_amp", R_SEG)
+    amp, trunk_x, top = build_amp(build, klayout, "hold_buffer_amp", rows())
     pair = gdstk.Cell("hold_buffer_pair")
     pair.add(gdstk.Reference(amp))
     pair.add(gdstk.Reference(amp, x_reflection=True))
