@@ -31,12 +31,14 @@ layout: deps
 	$(PYTHON) layout/dac_core.py --out build/layout/dac_core.gds
 	$(PYTHON) layout/tia.py --out build/layout/tia.gds --sheet build/layout/tia_sheet.gds
 	$(PYTHON) layout/bias.py --out build/layout/bias.gds
+	$(PYTHON) layout/hold_buffer.py --out build/layout/hold_buffer.gds
 
 # the committed pictures of the drawn blocks
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/dac_core.gds doc/dac_core.png
 	$(PYTHON_EXE) layout/png.py build/layout/tia_sheet.gds doc/tia.png
 	$(PYTHON_EXE) layout/png.py build/layout/bias.gds doc/bias.png
+	$(PYTHON_EXE) layout/png.py build/layout/hold_buffer.gds doc/hold_buffer.png
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: layout
