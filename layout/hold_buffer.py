@@ -26,18 +26,29 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import (M1, M3, M4, M5, NWELL, PITCH, PSD, TM1, TV1, V3, Drawing,  # noqa: E402
-                  kit_pcell, mos, snap, write_gds)
+from draw import (M1, M3, M4, M5, NWELL, PSD, TM1, TV1, V3, Drawing, kit_pcell, mos,  # noqa: E402
+                  snap, write_gds)
 
 GAP = 0.44        # Activ to Activ along a row
 TIE = 0.36        # tie stripe: a contact and 0.1 around
+# Metal2 tracks and Metal3 trunks wider apart than their minimum: the wiring between the
+# amplifier's inner nodes (folding and cascode nodes, class-ab gates) stays a few fF, since 30 fF
+# on one of them cost up to 8 degrees of the loop's phase margin (buffer_loop, schematic, tt)
+TRACK = 1.26      # Metal2 track pitch
+TRUNK = 1.6       # Metal3 trunk pitch
 
-# the nulling resistors, 0.5 x 160 um each, drawn as four straight 40 um strips in series (the
-# series strips add up to the schematic's length)
-R_W, R_SEG, R_N = 0.5, 40.0, 4
+# the nulling resistors, 0.5 x 160 um each, drawn as five straight 32 um strips in series (the
+# series strips add up to the schematic's length), so that the gate end and the far end lie at
+# opposite ends
+R_W, R_SEG, R_N = 0.5, 32.0, 5
 R_PITCH = 1.6     # strip to strip
-R_Y = 4.0         # lower end of the strips, above the Metal4 runs to the trunks
 CAP = 10.0        # Miller capacitors, 10 x 10 um each
+
+
+# the amplifier's inner signal nodes, most sensitive first: on the extracted pair, removing the
+# wiring capacitance of one of them gained the loop 1 to 5 degrees of phase margin (buffer_loop, tt)
+INNER = ["mirror_n", "mirror_p", "gate_p", "sink_1", "sink_2", "fold_2", "gate_n", "OUT", "FB",
+         "fold_1", "IN"]
 
 
 def dev(w, l, s, g, d):
@@ -63,26 +74,32 @@ def rows():
               (("FB", "sink_1"), ("IN", "sink_2"), ("IN", "sink_2"), ("FB", "sink_1"))]
            + [dummy(2.0, 0.5)])
     # l = 4 um nmos on the gate line mirror, one 1 um finger a letter: B the diode XMB1 (5),
-    # 1 and 2 the sinks XMN1 and XMN2, T the tail XMTN; each row symmetric about its middle
-    m4 = {"B": ("mirror",), "1": ("sink_1",), "2": ("sink_2",), "T": ("tail_n",)}
+    # 1 and 2 the sinks XMN1 and XMN2 (ABBA); in every row the devices on the amplifier's signal
+    # nodes sit at the right, nearest the trunks, and the bias devices at the left
+    m4 = {"B": "mirror", "1": "sink_1", "2": "sink_2"}
     mir = ([dummy(1.0, 4.0)]
-           + [dev(1.0, 4.0, "AVSS", "mirror", m4[c][0]) for c in "12BBBBB21"]
+           + [dev(1.0, 4.0, "AVSS", "mirror", m4[c]) for c in "BBBBB1221"]
            + [dummy(1.0, 4.0)])
-    # the output sink XMOL (2 fingers), the tail's second half, and the three 0.5 um bias sinks
-    mir2 = ([dummy(1.0, 4.0), dev(1.0, 4.0, "AVSS", "gate_n", "OUT"),
-             dev(1.0, 4.0, "AVSS", "mirror", "tail_n"),
+    # the three 0.5 um bias sinks and the tail XMTN (2 fingers)
+    bias = ([dummy(1.0, 4.0),
              dev(0.5, 4.0, "AVSS", "mirror", "bias_p"),      # XMB2
              dev(0.5, 4.0, "AVSS", "mirror", "bias_c"),      # XMB4
              dev(0.5, 4.0, "AVSS", "mirror", "bias_ab"),     # XMB6
              dev(1.0, 4.0, "AVSS", "mirror", "tail_n"),
-             dev(1.0, 4.0, "AVSS", "gate_n", "OUT"), dummy(1.0, 4.0)])
+             dev(1.0, 4.0, "AVSS", "mirror", "tail_n"), dummy(1.0, 4.0)])
+    # the bias diode, the cascodes of the sinks, the class-ab nmos and the output sink XMOL
+    # (2 fingers), all on the nodes that the class-ab pmos above share
     short = ([dev(1.0, 1.0, "mirror", "IBIAS", "IBIAS") for _ in range(5)]   # XMB0, 5 fingers
-             + [dev(0.3, 0.5, "sink_1", "IBIAS", "mirror_n"),                # XMNC1
+             + [dev(0.5, 0.13, "AVSS", "PD", "IBIAS"),                       # XMP0
+                dev(1.0, 4.0, "AVSS", "gate_n", "OUT"),                      # XMOL
+                dev(1.0, 4.0, "AVSS", "gate_n", "OUT"),
                 dev(0.3, 0.5, "sink_2", "IBIAS", "gate_n"),                  # XMNC2
-                dev(0.5, 1.0, "mirror_n", "IBIAS", "mirror_p"),              # XMAN1
                 dev(0.5, 1.0, "gate_n", "IBIAS", "gate_p"),                  # XMAN
-                dev(0.5, 0.13, "AVSS", "PD", "IBIAS")])                      # XMP0
-    pmos = ([dev(4.0, 0.3, "AVDD", "PD", "switched")]                        # XMH
+                dev(0.3, 0.5, "sink_1", "IBIAS", "mirror_n"),                # XMNC1
+                dev(0.5, 1.0, "mirror_n", "IBIAS", "mirror_p")])             # XMAN1
+    # the 4 um devices XMH and XMO as two 2 um fingers each, so the row is 2 um tall and its stubs
+    # to the tracks short
+    pmos = ([dev(2.0, 0.3, "AVDD", "PD", "switched") for _ in range(2)]     # XMH
             + [dev(1.0, 2.0, "switched", "bias_p", "tail_p") for _ in range(4)]  # XMTP
             + [dev(1.0, 2.0, "switched", "bias_p", "bias_p"),                # XMB3
                dev(0.5, 2.0, "switched", "bias_c", "bias_c"),                # XMB5
@@ -91,25 +108,29 @@ def rows():
                dev(2.0, 0.5, "switched", "mirror_p", "fold_2"),              # XMP2
                dev(2.0, 0.5, "fold_1", "bias_c", "mirror_p"),                # XMPC1
                dev(2.0, 0.5, "fold_2", "bias_c", "gate_p"),                  # XMPC2
-               dev(4.0, 0.5, "switched", "gate_p", "OUT")])                  # XMO
+               dev(2.0, 0.5, "switched", "gate_p", "OUT"),                   # XMO
+               dev(2.0, 0.5, "switched", "gate_p", "OUT")])
     # pmos with the body on the source: the replica XMB8 and the class-ab pmos XMAP1 and XMAP
     wells = [("p", "replica_p", [dev(1.0, 0.5, "replica_p", "bias_ab", "bias_ab")], 0.0),
-             ("p", "mirror_p", [dev(1.0, 0.5, "mirror_p", "bias_ab", "mirror_n")], 6.0),
-             ("p", "gate_p", [dev(1.0, 0.5, "gate_p", "bias_ab", "gate_n")], 12.0)]
-    return [[("n", "AVSS", nin, 0.0)], [("p", "tail_p", pin, 0.0)],
-            [("n", "AVSS", mir, 0.0)], [("n", "AVSS", mir2, 0.0)],
-            [("n", "AVSS", short, 0.0)], [("p", "AVDD", pmos, 0.0)], wells]
+             ("p", "gate_p", [dev(1.0, 0.5, "gate_p", "bias_ab", "gate_n")], 6.0),
+             ("p", "mirror_p", [dev(1.0, 0.5, "mirror_p", "bias_ab", "mirror_n")], 12.0)]
+    # ordered so that each inner node's rows are neighbours: the sinks, the pmos pair and their
+    # cascodes; the class-ab devices; the folding pmos over the nmos pair
+    return [[("n", "AVSS", bias, 0.0)], [("n", "AVSS", mir, 0.0)], [("p", "tail_p", pin, 0.0)],
+            [("n", "AVSS", short, 0.0)], wells, [("p", "AVDD", pmos, 0.0)],
+            [("n", "AVSS", nin, 0.0)]]
 
 
 def draw_band(d, segments, y, rail_track, tie_x1=None):
     """Segments side by side from y up, each with its tie stripe; the band's nets on Metal2 tracks
-    above. rail_track: each tie reaches its net's track at its left end (else the caller joins
-    the stripes at the right). Returns tracks {net: y}, spans {net: (x0, x1)}, the ties
-    [(rail, y, x_end)] and the band's top."""
+    above. rail_track: each segment is a small well of its own, its tie a short stripe at its left
+    that reaches the rail's track (so the well stays small); else the tie is a stripe under the
+    segment, which the caller joins at the right. Returns tracks {net: y}, spans
+    {net: (x0, x1)}, the ties [(rail, y, x_end)] and the band's top."""
     ya = {}
     order = []
     for kind, rail, devs, x0 in segments:
-        ya[x0] = y + TIE + (0.9 if kind == "p" else 0.6)
+        ya[x0] = y + 0.4 if rail_track else y + TIE + (0.9 if kind == "p" else 0.6)
         if rail_track and rail not in order:
             order.append(rail)
         for v in devs:
@@ -118,9 +139,13 @@ def draw_band(d, segments, y, rail_track, tie_x1=None):
             for t in ("G", "D", "S"):
                 if v[t] != rail and v[t] not in order:
                     order.append(v[t])
+    # the inner signal nodes take the lowest tracks, so their stubs are the shortest
+    order.sort(key=lambda net: INNER.index(net) if net in INNER else len(INNER))
     wmax = max(v["w"] for _, _, devs, _ in segments for v in devs)
     y_dev = max(ya.values())
-    tracks = {net: y_dev + wmax + 0.75 + PITCH * i for i, net in enumerate(order)}
+    # the inner nodes' tracks TRACK apart, the quiet nets' closer
+    pitch = [TRACK if net in INNER else 0.84 for net in order]
+    tracks = {net: y_dev + wmax + 0.75 + sum(pitch[:i]) for i, net in enumerate(order)}
     span, ties = {}, []
 
     def reach(net, x):
@@ -130,7 +155,7 @@ def draw_band(d, segments, y, rail_track, tie_x1=None):
     for kind, rail, devs, x0 in segments:
         p = kind == "p"
         yd = ya[x0]
-        x = x0 + 0.4
+        x = x0 + (TIE + 0.9 if rail_track else 0.4)
         placed = []
         for v in devs:
             term = mos(d, x, yd, v["w"], v["l"], gate_up=True)
@@ -141,16 +166,23 @@ def draw_band(d, segments, y, rail_track, tie_x1=None):
             placed.append((v, term))
             x += term["len"] + GAP
         x_end = x - GAP
-        tie_y = y + TIE / 2
-        d.tap(x0, y, tie_x1 if tie_x1 else x_end + 0.4, y + TIE, not p)
-        ties.append((rail, tie_y, x_end))
-        if p:
-            d.rect(PSD, x0 + 0.1, yd - 0.3, x_end + 0.3, yd + wmax + 0.3)
-            d.rect(NWELL, x0 - 0.4, y - 0.4, x_end + 0.8, yd + wmax + 0.6)
         if rail_track:
-            d.m1_v(x0 + 0.12, tie_y, tracks[rail])
-            d.via1(x0 + 0.12, tracks[rail])
-            reach(rail, x0 + 0.12)
+            wseg = max(v["w"] for v in devs)
+            tie_y = yd + wseg / 2
+            d.tap(x0, yd, x0 + TIE, yd + wseg, not p)
+            d.m1_v(x0 + TIE / 2, tie_y, tracks[rail])
+            d.via1(x0 + TIE / 2, tracks[rail])
+            reach(rail, x0 + TIE / 2)
+            if p:
+                d.rect(PSD, x0 + TIE + 0.6, yd - 0.3, x_end + 0.3, yd + wseg + 0.3)
+                d.rect(NWELL, x0 - 0.3, yd - 0.35, x_end + 0.35, yd + wseg + 0.35)
+        else:
+            tie_y = y + TIE / 2
+            d.tap(x0, y, tie_x1 if tie_x1 else x_end + 0.4, y + TIE, not p)
+            if p:
+                d.rect(PSD, x0 + 0.1, yd - 0.3, x_end + 0.3, yd + wmax + 0.3)
+                d.rect(NWELL, x0 - 0.3, y - 0.3, x_end + 0.7, yd + wmax + 0.35)
+        ties.append((rail, tie_y, x_end))
         for v, term in placed:
             ends = [(t, term[t]) for t in ("S", "G", "D")]
             if v.get("dummy"):
@@ -164,21 +196,24 @@ def draw_band(d, segments, y, rail_track, tie_x1=None):
                 continue
             for t, (tx, ty) in ends:
                 net = v[t]
-                if net == rail:
+                if net == rail and rail_track:
+                    d.rect(M1, x0 + 0.1, tie_y - 0.08, tx + 0.08, tie_y + 0.08)
+                elif net == rail:
                     d.m1_v(tx, tie_y, ty)
                 else:
                     d.m1_v(tx, ty, tracks[net])
                     d.via1(tx, tracks[net])
                     reach(net, tx)
-    top = y_dev + wmax + 0.75 + PITCH * (len(order) - 1)
+    top = y_dev + wmax + 0.75 + sum(pitch[:-1])
     return tracks, span, ties, top
 
 
-# Metal3 trunks, left to right: the shared rails and PD first (they run down to the axis), the
-# output under the Miller capacitors, the output gates and compensation nodes last, beside them
-TRUNKS = ["AVSS", "AVDD", "PD", "IBIAS", "IN", "FB", "OUT", "switched", "mirror", "tail_n",
-          "tail_p", "fold_1", "fold_2", "sink_1", "sink_2", "mirror_p", "mirror_n", "bias_p",
-          "bias_c", "bias_ab", "replica_p", "gate_p", "gate_n", "comp_p", "comp_n"]
+# Metal3 trunks, left to right: the inner signal nodes nearest the rows, so that their tracks are
+# short, then the output and the quiet nets under the Miller capacitors, the shared rails and PD
+# (which run down to the axis) last; the compensation nodes stand beyond the capacitors
+TRUNKS = ["mirror_n", "mirror_p", "gate_p", "sink_1", "fold_2", "sink_2", "gate_n", "fold_1", "FB",
+          "IN", "tail_n", "tail_p", "OUT", "switched", "bias_c", "bias_p", "bias_ab", "replica_p",
+          "mirror", "IBIAS", "PD", "AVDD", "AVSS"]
 SHARED = ("AVSS", "AVDD", "PD")
 PORTS = ("AVSS", "AVDD", "PD", "IBIAS", "IN", "FB", "OUT")
 
@@ -198,20 +233,21 @@ def island(d, x, y, plate_x):
     d.stack35(x, y, 1)
 
 
-def nulling_resistors(d, build, klayout, name, x_res, l_seg, trunk_x, at):
-    """XRP (gate_p to comp_p) as strips 1..4 and XRN (gate_n to comp_n) as strips 5..8 from x_res
-    rightwards, joined at alternate ends; strips 0 and 9 are dummies on AVSS. Each resistor's two
-    ends go down on Metal3, then across on Metal4 to their trunks."""
+def nulling_resistors(d, build, klayout, name, x_res, r_y, l_seg, trunk_x, at):
+    """XRP (gate_p to comp_p) as strips 1..5 and XRN (gate_n to comp_n) as strips 6..10 from x_res
+    rightwards, from r_y up, joined at alternate ends; strips 0 and 11 are dummies on AVSS. The
+    gate ends are the first strips' upper heads, next to the class-ab rows; each end goes on
+    Metal3 to a Metal4 run to its trunk."""
     seg = kit_pcell(build, klayout, "rppd", {"w": f"{R_W:g}u", "l": f"{l_seg:g}u", "b": "0"},
                     f"rppd_{name}")
-    lo_h, hi_h = R_Y - 0.28, R_Y + l_seg + 0.28      # head centres
+    lo_h, hi_h = r_y - 0.28, r_y + l_seg + 0.28      # head centres
     xs = [x_res + R_PITCH * k for k in range(2 * R_N + 2)]
     for xk in xs:
-        d.cell.add(gdstk.Reference(seg, (snap(xk), R_Y)))
+        d.cell.add(gdstk.Reference(seg, (snap(xk), r_y)))
     for first in (1, 1 + R_N):
         for j in range(R_N - 1):
             a, b = xs[first + j], xs[first + j + 1]
-            hy = hi_h if j % 2 == 0 else lo_h
+            hy = lo_h if j % 2 == 0 else hi_h
             d.rect(M1, a + 0.02, hy - 0.15, b + R_W - 0.02, hy + 0.15)
     # dummies: the lower head down to the substrate stripe, the upper one round the outside
     for xk, side in ((xs[0], -1), (xs[-1], +1)):
@@ -220,13 +256,12 @@ def nulling_resistors(d, build, klayout, name, x_res, l_seg, trunk_x, at):
         d.m1_v(xc, 0.0, lo_h)
         d.rect(M1, min(xc, xo) - 0.1, hi_h - 0.15, max(xc, xo) + 0.1, hi_h + 0.15)
         d.m1_v(xo, 0.0, hi_h + 0.15, w=0.2)
-    ends = [("gate_p", xs[1]), ("comp_p", xs[R_N]), ("gate_n", xs[R_N + 1]),
-            ("comp_n", xs[2 * R_N])]
-    for k, (net, xk) in enumerate(ends):
+    ends = [("gate_p", xs[1], hi_h, hi_h + 1.0), ("gate_n", xs[R_N + 1], hi_h, hi_h + 3.4),
+            ("comp_p", xs[R_N], lo_h, lo_h - 1.0), ("comp_n", xs[2 * R_N], lo_h, lo_h - 1.6)]
+    for net, xk, yh, yk in ends:
         xc = xk + R_W / 2
-        yk = 1.0 + 0.6 * k
-        d.stack12(xc, lo_h)
-        d.m3_v(xc, yk - 0.2, lo_h + 0.2, w=0.3)
+        d.stack12(xc, yh)
+        d.m3_v(xc, min(yh, yk) - 0.2, max(yh, yk) + 0.2, w=0.3)
         via3(d, xc, yk)
         d.rect(M4, trunk_x[net] - 0.15, yk - 0.15, xc + 0.15, yk + 0.15)
         via3(d, trunk_x[net], yk)
@@ -235,10 +270,16 @@ def nulling_resistors(d, build, klayout, name, x_res, l_seg, trunk_x, at):
 
 def build_amp(build, klayout, name, bands, l_seg=R_SEG):
     d = Drawing(name)
-    right = max(x0 + 0.4 + sum(mos_len(v) + GAP for v in devs) for b in bands
-                for _, _, devs, x0 in b)
-    trunk_x = {net: right + 1.5 + 0.8 * i for i, net in enumerate(TRUNKS)}
-    x_res = trunk_x[TRUNKS[-1]] + 2.5          # first (dummy) resistor strip
+    # every band ends at the same right edge, next to the trunks, so its tracks are short
+    width = [max(x0 + 0.4 + sum(mos_len(v) + GAP for v in devs) for _, _, devs, x0 in b)
+             for b in bands]
+    right = max(width)
+    trunk_x = {net: right + 1.5 + TRUNK * i for i, net in enumerate(TRUNKS)}
+    # the Miller capacitors right of the output trunk, their top plates' trunks beyond them
+    cap_x = trunk_x["OUT"] - 0.5
+    trunk_x["comp_p"] = max(cap_x + CAP + 1.5, trunk_x[TRUNKS[-1]] + TRUNK)
+    trunk_x["comp_n"] = trunk_x["comp_p"] + TRUNK
+    x_res = trunk_x["comp_n"] + 2.5            # first (dummy) resistor strip
     x_res_end = x_res + R_PITCH * (2 * R_N + 1) + R_W
     reach = {}
 
@@ -254,6 +295,7 @@ def build_amp(build, klayout, name, bands, l_seg=R_SEG):
         if prev is not None:
             y += 2.4 if (prev == {"p"} and kinds == {"p"}) else 1.0
         # the first band's substrate stripe runs on under the resistors, whose dummies it ties
+        band = [(k, r, v, x0 + right - width[i]) for k, r, v, x0 in band]
         tracks, span, ties, top = draw_band(d, band, y, rail_track=len(band) > 1,
                                             tie_x1=x_res_end + 1.0 if i == 0 else None)
         for net, ty in tracks.items():
@@ -269,24 +311,29 @@ def build_amp(build, klayout, name, bands, l_seg=R_SEG):
                 d.rect(M1, x_end, tie_y - 0.13, tx + 0.2, tie_y + 0.13)
             d.stack12(tx, tie_y)
             at(rail, tie_y)
+        if len(band) > 1:
+            y_wells = top
         y = top
         prev = kinds
     y_rows = y
 
-    nulling_resistors(d, build, klayout, name, x_res, l_seg, trunk_x, at)
+    # the resistors' upper (gate) ends level with the class-ab pmos, whose wells are gate_p's
+    # and mirror_p's, so the gate trunks reach no higher than their rows
+    r_y = y_wells - R_SEG
+    nulling_resistors(d, build, klayout, name, x_res, r_y, l_seg, trunk_x, at)
 
-    # Miller capacitors over the trunks, bottom plates on OUT, top plates out to the right
+    # Miller capacitors beside the output trunk, bottom plates on OUT, top plates out to the right
     cmim = kit_pcell(build, klayout, "cmim", {"w": f"{CAP:g}u", "l": f"{CAP:g}u"},
                      f"cmim_{name}")
-    cap_x = trunk_x["IBIAS"]
-    for net, cy in (("comp_p", 6.0), ("comp_n", 6.0 + CAP + 3.0)):
+    # one either side of the class-ab band, between the output's rows
+    for net, cy in (("comp_p", y_wells - CAP - 4.0), ("comp_n", y_wells + 1.0)):
         d.cell.add(gdstk.Reference(cmim, (snap(cap_x), cy)))
-        d.stack35(trunk_x["OUT"], cy + 1.0, 3)
-        at("OUT", cy + 1.0)
+        d.stack35(trunk_x["OUT"], cy + CAP / 2 - 0.6, 3)
+        at("OUT", cy + CAP / 2 - 0.6)
         island(d, trunk_x[net], cy + CAP / 2, cap_x + CAP / 2)
         at(net, cy + CAP / 2)
 
-    top = max(y_rows, R_Y + R_SEG + 1.0, 6.0 + 2 * CAP + 4.0) + 1.0
+    top = y_rows + 1.0
     for net, x in trunk_x.items():
         lo, hi = reach[net]
         if net in SHARED:
