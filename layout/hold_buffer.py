@@ -111,27 +111,34 @@ def rows():
                dev(2.0, 0.5, "switched", "gate_p", "OUT"),                   # XMO
                dev(2.0, 0.5, "switched", "gate_p", "OUT")])
     # pmos with the body on the source: the replica XMB8 and the class-ab pmos XMAP1 and XMAP
-    wells = [("p", "replica_p", [dev(1.0, 0.5, "replica_p", "bias_ab", "bias_ab")], 0.0),
-             ("p", "gate_p", [dev(1.0, 0.5, "gate_p", "bias_ab", "gate_n")], 6.0),
-             ("p", "mirror_p", [dev(1.0, 0.5, "mirror_p", "bias_ab", "mirror_n")], 12.0)]
-    # ordered so that each inner node's rows are neighbours: the sinks, the pmos pair and their
-    # cascodes; the class-ab devices; the folding pmos over the nmos pair
-    return [[("n", "AVSS", bias, 0.0)], [("n", "AVSS", mir, 0.0)], [("p", "tail_p", pin, 0.0)],
-            [("n", "AVSS", short, 0.0)], wells, [("p", "AVDD", pmos, 0.0)],
-            [("n", "AVSS", nin, 0.0)]]
+    # the class-ab pmos XMAP1 and XMAP, each in a well of its own on its source, right beside
+    # their nmos twins XMAN1 and XMAN at the end of the short row, so that mirror_n stays within
+    # the row; the replica XMB8 in a well of its own
+    x_ab = seg_width(short) + 1.6
+    class_ab = [("n", "AVSS", short, 0.0),
+                ("p", "mirror_p", [dev(1.0, 0.5, "mirror_p", "bias_ab", "mirror_n")], x_ab),
+                ("p", "gate_p", [dev(1.0, 0.5, "gate_p", "bias_ab", "gate_n")], x_ab + 5.4)]
+    replica = [("p", "replica_p", [dev(1.0, 0.5, "replica_p", "bias_ab", "bias_ab")], 0.0)]
+    # the sinks beside the pmos pair that they load, and the folding pmos beside the nmos pair
+    # that they fold, each pair of segments on one set of tracks, so that the folding nodes stay
+    # within their row
+    sinks = [("n", "AVSS", mir, 0.0), ("p", "tail_p", pin, seg_width(mir) + 2.0)]
+    folds = [("p", "AVDD", pmos, 0.0), ("n", "AVSS", nin, seg_width(pmos) + 2.0)]
+    return [[("n", "AVSS", bias, 0.0)], sinks, class_ab, replica, folds]
 
 
-def draw_band(d, segments, y, rail_track, tie_x1=None):
+def draw_band(d, segments, y, tie_x1=None):
     """Segments side by side from y up, each with its tie stripe; the band's nets on Metal2 tracks
-    above. rail_track: each segment is a small well of its own, its tie a short stripe at its left
-    that reaches the rail's track (so the well stays small); else the tie is a stripe under the
-    segment, which the caller joins at the right. Returns tracks {net: y}, spans
-    {net: (x0, x1)}, the ties [(rail, y, x_end)] and the band's top."""
+    above. A lone device beside others is a small well of its own, its tie a short stripe at its
+    left that reaches the rail's track (so the well stays small); any other segment's tie is a
+    stripe under it, which the caller joins at the right. Returns tracks {net: y}, spans
+    {net: (x0, x1)}, the stripes [(rail, y, x_end)] and the band's top."""
     ya = {}
     order = []
+    last = max(x0 for _, _, _, x0 in segments)
     for kind, rail, devs, x0 in segments:
-        ya[x0] = y + 0.4 if rail_track else y + TIE + (0.9 if kind == "p" else 0.6)
-        if rail_track and rail not in order:
+        ya[x0] = y + TIE + (0.9 if kind == "p" else 0.6)
+        if x0 != last and rail not in order:
             order.append(rail)
         for v in devs:
             if v.get("dummy"):
@@ -144,7 +151,7 @@ def draw_band(d, segments, y, rail_track, tie_x1=None):
     wmax = max(v["w"] for _, _, devs, _ in segments for v in devs)
     y_dev = max(ya.values())
     # the inner nodes' tracks TRACK apart, the quiet nets' closer
-    pitch = [TRACK if net in INNER else 0.84 for net in order]
+    pitch = [TRACK if net in INNER else 0.5 for net in order]
     tracks = {net: y_dev + wmax + 0.75 + sum(pitch[:i]) for i, net in enumerate(order)}
     span, ties = {}, []
 
@@ -154,6 +161,7 @@ def draw_band(d, segments, y, rail_track, tie_x1=None):
 
     for kind, rail, devs, x0 in segments:
         p = kind == "p"
+        rail_track = len(segments) > 1 and len(devs) == 1
         yd = ya[x0]
         x = x0 + (TIE + 0.9 if rail_track else 0.4)
         placed = []
@@ -182,7 +190,13 @@ def draw_band(d, segments, y, rail_track, tie_x1=None):
             if p:
                 d.rect(PSD, x0 + 0.1, yd - 0.3, x_end + 0.3, yd + wmax + 0.3)
                 d.rect(NWELL, x0 - 0.3, y - 0.3, x_end + 0.7, yd + wmax + 0.35)
-        ties.append((rail, tie_y, x_end))
+            if x0 == last:
+                ties.append((rail, tie_y, x_end))
+            else:
+                # a stripe with a segment to its right reaches its rail's track at its left end
+                d.m1_v(x0 + 0.12, tie_y, tracks[rail])
+                d.via1(x0 + 0.12, tracks[rail])
+                reach(rail, x0 + 0.12)
         for v, term in placed:
             ends = [(t, term[t]) for t in ("S", "G", "D")]
             if v.get("dummy"):
@@ -209,11 +223,11 @@ def draw_band(d, segments, y, rail_track, tie_x1=None):
 
 
 # Metal3 trunks, left to right: the inner signal nodes nearest the rows, so that their tracks are
-# short, then the output and the quiet nets under the Miller capacitors, the shared rails and PD
-# (which run down to the axis) last; the compensation nodes stand beyond the capacitors
-TRUNKS = ["mirror_n", "mirror_p", "gate_p", "sink_1", "fold_2", "sink_2", "gate_n", "fold_1", "FB",
-          "IN", "tail_n", "tail_p", "OUT", "switched", "bias_c", "bias_p", "bias_ab", "replica_p",
-          "mirror", "IBIAS", "PD", "AVDD", "AVSS"]
+# short, then the wells' rails (their Metal1 runs must not cross the resistors) and the output;
+# the quiet nets beyond the capacitors and resistors
+TRUNKS = ["mirror_p", "gate_p", "sink_1", "fold_2", "sink_2", "gate_n", "fold_1", "FB",
+          "IN", "tail_n", "tail_p", "AVDD", "replica_p", "OUT", "switched", "bias_c", "bias_p",
+          "bias_ab", "mirror", "IBIAS", "PD", "AVSS"]
 SHARED = ("AVSS", "AVDD", "PD")
 PORTS = ("AVSS", "AVDD", "PD", "IBIAS", "IN", "FB", "OUT")
 
@@ -274,13 +288,30 @@ def build_amp(build, klayout, name, bands, l_seg=R_SEG):
     width = [max(x0 + 0.4 + sum(mos_len(v) + GAP for v in devs) for _, _, devs, x0 in b)
              for b in bands]
     right = max(width)
-    trunk_x = {net: right + 1.5 + TRUNK * i for i, net in enumerate(TRUNKS)}
-    # the Miller capacitors right of the output trunk, their top plates' trunks beyond them
+    # a node whose devices all stand in one band, and which nothing else joins, needs no trunk
+    seen = {}
+    for i, b in enumerate(bands):
+        for _, rail, devs, _ in b:
+            seen.setdefault(rail, set()).add(None)
+            for v in devs:
+                for t in ("S", "G", "D"):
+                    if not v.get("dummy"):
+                        seen.setdefault(v[t], set()).add(i)
+    outside = set(PORTS) | {"gate_p", "gate_n"}
+    trunks = [n for n in TRUNKS if len(seen[n]) > 1 or n in outside]
+    # the trunks up to the output's, then the Miller capacitors, their top plates' trunks and the
+    # nulling resistors, so that the resistors' gate ends are near the gate trunks; the quiet
+    # trunks beyond the resistors, whose tracks cross them
+    near = trunks[:trunks.index("OUT") + 1]
+    trunk_x = {net: right + 1.5 + TRUNK * i for i, net in enumerate(near)}
     cap_x = trunk_x["OUT"] - 0.5
-    trunk_x["comp_p"] = max(cap_x + CAP + 1.5, trunk_x[TRUNKS[-1]] + TRUNK)
+    trunk_x["comp_p"] = cap_x + CAP + 1.5
     trunk_x["comp_n"] = trunk_x["comp_p"] + TRUNK
     x_res = trunk_x["comp_n"] + 2.5            # first (dummy) resistor strip
     x_res_end = x_res + R_PITCH * (2 * R_N + 1) + R_W
+    for i, net in enumerate(trunks[len(near):]):
+        trunk_x[net] = x_res_end + 1.5 + TRUNK * i
+    crossing = []                              # y of the wires that cross the resistors
     reach = {}
 
     def at(net, yy):
@@ -296,17 +327,23 @@ def build_amp(build, klayout, name, bands, l_seg=R_SEG):
             y += 2.4 if (prev == {"p"} and kinds == {"p"}) else 1.0
         # the first band's substrate stripe runs on under the resistors, whose dummies it ties
         band = [(k, r, v, x0 + right - width[i]) for k, r, v, x0 in band]
-        tracks, span, ties, top = draw_band(d, band, y, rail_track=len(band) > 1,
-                                            tie_x1=x_res_end + 1.0 if i == 0 else None)
+        tracks, span, ties, top = draw_band(d, band, y,
+                                            tie_x1=trunk_x["AVSS"] + 0.5 if i == 0 else None)
         for net, ty in tracks.items():
             lo, hi = span[net]
+            if net not in trunk_x:
+                d.m2_h(ty, lo - 0.25, hi + 0.25)        # a node within one row
+                continue
             tx = trunk_x[net]
             d.m2_h(ty, lo - 0.25, tx + 0.2)
             d.via2(tx, ty)
             at(net, ty)
-        if len(band) == 1:
-            rail, tie_y, x_end = ties[0]
+            if tx > x_res:
+                crossing.append(ty)
+        for rail, tie_y, x_end in ties:
             tx = trunk_x[rail]
+            if tx > x_res:
+                crossing.append(tie_y)
             if i > 0:
                 d.rect(M1, x_end, tie_y - 0.13, tx + 0.2, tie_y + 0.13)
             d.stack12(tx, tie_y)
@@ -319,14 +356,17 @@ def build_amp(build, klayout, name, bands, l_seg=R_SEG):
 
     # the resistors' upper (gate) ends level with the class-ab pmos, whose wells are gate_p's
     # and mirror_p's, so the gate trunks reach no higher than their rows
+    # where no wire that crosses the resistors meets a head
     r_y = y_wells - R_SEG
+    while any(abs(c - h) < 0.55 for c in crossing for h in (r_y - 0.28, r_y + l_seg + 0.28)):
+        r_y += 0.05
     nulling_resistors(d, build, klayout, name, x_res, r_y, l_seg, trunk_x, at)
 
     # Miller capacitors beside the output trunk, bottom plates on OUT, top plates out to the right
     cmim = kit_pcell(build, klayout, "cmim", {"w": f"{CAP:g}u", "l": f"{CAP:g}u"},
                      f"cmim_{name}")
-    # one either side of the class-ab band, between the output's rows
-    for net, cy in (("comp_p", y_wells - CAP - 4.0), ("comp_n", y_wells + 1.0)):
+    # both under the class-ab band's top, between the output's rows
+    for net, cy in (("comp_p", y_wells - 2 * CAP - 6.0), ("comp_n", y_wells - CAP - 3.0)):
         d.cell.add(gdstk.Reference(cmim, (snap(cap_x), cy)))
         d.stack35(trunk_x["OUT"], cy + CAP / 2 - 0.6, 3)
         at("OUT", cy + CAP / 2 - 0.6)
@@ -342,6 +382,10 @@ def build_amp(build, klayout, name, bands, l_seg=R_SEG):
             hi = top
         d.m3_v(x, lo - 0.2, hi + 0.2)
     return d.cell, trunk_x, top
+
+
+def seg_width(devs):
+    return 0.4 + sum(mos_len(v) + GAP for v in devs)
 
 
 def mos_len(v):
