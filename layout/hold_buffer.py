@@ -5,16 +5,20 @@ drawn and copy 2 reflected about the horizontal axis y = 0, so that every device
 twin across the axis with its source and drain on the same side (current flows the same way in
 both), and the two copies' offsets track.
 
-hold_buffer_amp, bottom up from the axis: the nmos input pair (ABBA, 1 um fingers, dummies at both
-ends) on a substrate stripe that the mirrored copy shares; the pmos input pair (ABBA, 2 um
-fingers, dummies) in its own NWell on tail_p; two rows of the l = 4 um nmos mirror fingers,
-symmetric about their middles; the short nmos (bias diode, folding cascodes, class-ab nmos,
-power-down switch); the pmos on AVDD's well; the three pmos whose body is their own source, each in
-a well of its own. Every finger is one contacted transistor, source left and drain right; each
-row's nets run as Metal2 tracks above it into Metal3 trunks at the right, where the two copies'
-AVDD, AVSS and PD trunks meet on the axis. The Miller capacitors lie on Metal5/TopMetal1 over the
-trunks; the nulling resistors are straight rppd strips in series, four a resistor, between two
-dummy strips on AVSS, beside the trunks.
+hold_buffer_amp, bottom up from the axis, in four bands whose rows end at one right edge: the
+l = 4 um bias sinks and the tail (dummies at both ends) on a substrate stripe centred on the axis,
+which the mirrored copy shares; the mirror diode and the two sinks (ABBA, dummies) beside the pmos
+input pair (ABBA, 2 um fingers, dummies) in its own NWell on tail_p; the bias diode, the output
+sink, the cascodes and the class-ab nmos beside the class-ab pmos, each in a small well on its
+own source; the replica pmos in a well of its own; the pmos on AVDD's well beside the nmos input
+pair (ABBA, 1 um fingers, dummies). Every finger is one contacted transistor, source left and
+drain right, and each band's nets run on Metal2 tracks above it. The inner signal nodes (folding,
+cascode and class-ab nodes) take the lowest tracks and the nearest Metal3 trunks at the right, or
+none where their devices share a band, since their wiring capacitance costs the unity-gain loop
+its phase margin; the quiet nets' trunks stand in a column left of the rows. The Miller
+capacitors (Metal5/TopMetal1) lie beside the output trunk, the nulling resistors (five straight
+rppd strips in series each, between two dummy strips on AVSS) beyond them, their gate ends level
+with the class-ab band. The two copies' AVDD, AVSS and PD trunks meet on the axis.
 
     python3 layout/hold_buffer.py --out build/layout/hold_buffer.gds
 """
@@ -223,12 +227,14 @@ def draw_band(d, segments, y, tie_x1=None):
 
 
 # Metal3 trunks, left to right: the inner signal nodes nearest the rows, so that their tracks are
-# short, then the wells' rails (their Metal1 runs must not cross the resistors) and the output;
-# the quiet nets beyond the capacitors and resistors
+# short, then the wells' rails (their Metal1 runs must not cross the resistors), two bias lines
+# and the output; AVSS beyond the capacitors and resistors; the quiet nets whose devices stand at
+# the rows' left ends (LEFT) in a column of their own left of the rows
 TRUNKS = ["mirror_p", "gate_p", "sink_1", "fold_2", "sink_2", "gate_n", "fold_1", "FB",
-          "IN", "tail_n", "tail_p", "AVDD", "replica_p", "OUT", "switched", "bias_c", "bias_p",
-          "bias_ab", "mirror", "IBIAS", "PD", "AVSS"]
+          "IN", "tail_n", "tail_p", "AVDD", "replica_p", "bias_ab", "bias_c", "OUT", "switched",
+          "bias_p", "mirror", "IBIAS", "PD", "AVSS"]
 SHARED = ("AVSS", "AVDD", "PD")
+LEFT = ["IBIAS", "bias_p", "switched", "mirror", "PD"]
 PORTS = ("AVSS", "AVDD", "PD", "IBIAS", "IN", "FB", "OUT")
 
 
@@ -239,9 +245,9 @@ def via3(d, x, y):
 
 
 def island(d, x, y, plate_x):
-    """A capacitor's top plate reaches (x, y) on a TopMetal1 strip; there a TopVia1 onto a Metal5
-    island and the stack down to Metal3."""
-    d.rect(TM1, plate_x, y - 0.9, x + 1.2, y + 0.9)
+    """A capacitor's top plate reaches (x, y) on a TopMetal1 strip, on either side of the plate;
+    there a TopVia1 onto a Metal5 island and the stack down to Metal3."""
+    d.rect(TM1, min(plate_x, x - 1.2), y - 0.9, max(plate_x, x + 1.2), y + 0.9)
     d.rect(TV1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     d.rect(M5, x - 0.4, y - 0.6, x + 0.4, y + 0.6)
     d.stack35(x, y, 1)
@@ -309,8 +315,12 @@ def build_amp(build, klayout, name, bands, l_seg=R_SEG):
     trunk_x["comp_n"] = trunk_x["comp_p"] + TRUNK
     x_res = trunk_x["comp_n"] + 2.5            # first (dummy) resistor strip
     x_res_end = x_res + R_PITCH * (2 * R_N + 1) + R_W
+    # the quiet nets' trunks on the left of the rows, where their devices stand
     for i, net in enumerate(trunks[len(near):]):
-        trunk_x[net] = x_res_end + 1.5 + TRUNK * i
+        if net in LEFT:
+            trunk_x[net] = -1.5 - TRUNK * LEFT.index(net)
+        else:
+            trunk_x[net] = x_res_end + 1.5 + TRUNK * i
     crossing = []                              # y of the wires that cross the resistors
     reach = {}
 
@@ -335,7 +345,10 @@ def build_amp(build, klayout, name, bands, l_seg=R_SEG):
                 d.m2_h(ty, lo - 0.25, hi + 0.25)        # a node within one row
                 continue
             tx = trunk_x[net]
-            d.m2_h(ty, lo - 0.25, tx + 0.2)
+            if tx < 0:
+                d.m2_h(ty, tx - 0.2, hi + 0.25)
+            else:
+                d.m2_h(ty, lo - 0.25, tx + 0.2)
             d.via2(tx, ty)
             at(net, ty)
             if tx > x_res:
@@ -375,6 +388,8 @@ def build_amp(build, klayout, name, bands, l_seg=R_SEG):
 
     top = y_rows + 1.0
     for net, x in trunk_x.items():
+        if net not in reach:
+            continue                            # a trunk that nothing reaches is not drawn
         lo, hi = reach[net]
         if net in SHARED:
             lo = 0.0
