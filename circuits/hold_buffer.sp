@@ -49,9 +49,9 @@ XMOL OUT gate_n AVSS AVSS sg13_lv_nmos w=2u l=4u ng=2 as=0.38p ad=0.38p ps=3.9u 
 
 * miller compensation with nulling resistor
 XRP gate_p comp_p AVSS rppd w=0.5u l=160u b=0 $ about 85 kohm: 100u gave 39 to 43 degrees, 175u flattened the loop gain near 0 dB at ff with wcs resistors and 11.2 uA IREF
-XCP comp_p OUT cap_cmim w=10u l=10u $ about 150 fF each: crossover 2 to 21 MHz, under the folded cascode's inner poles, 69 to 75 degrees (buffer_loop); 75 fF gave 39 to 43 degrees at twice the slew rate
+XCP comp_p OUT cap_cmim w=11.5u l=11.5u $ about 200 fF each: the drawn pair's inner wiring (5 to 13 fF a node) left 59.2 deg at fast with 150 fF; 200 fF gives crossover 1.5 to 14.6 MHz and 67.4 to 73.3 deg (buffer_loop, extracted pair, fast, slow, tt); 75 fF gave 39 to 43 degrees on the schematic
 XRN gate_n comp_n AVSS rppd w=0.5u l=160u b=0
-XCN comp_n OUT cap_cmim w=10u l=10u
+XCN comp_n OUT cap_cmim w=11.5u l=11.5u
 
 .ends hold_buffer_amp
 

@@ -46,7 +46,7 @@ TRUNK = 1.6       # Metal3 trunk pitch
 # opposite ends
 R_W, R_SEG, R_N = 0.5, 32.0, 5
 R_PITCH = 1.6     # strip to strip
-CAP = 10.0        # Miller capacitors, 10 x 10 um each
+CAP = 11.5        # Miller capacitors, 11.5 x 11.5 um each
 
 
 # the amplifier's inner signal nodes, most sensitive first: on the extracted pair, removing the
