@@ -28,8 +28,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw import (CLEAR, M1, M3, M5, NWELL, PITCH, PSD, RAILS, Drawing, Fet, Row,  # noqa: E402
-                  kit_pcell, snap, write_gds)
-from tia import island  # noqa: E402
+                  island, kit_pcell, snap, write_gds)
 
 GAP = 0.6          # Activ to Activ between devices of a line
 SIDE = 1.2         # between a line's mirrored core and its side groups

@@ -191,6 +191,16 @@ def write_gds(out, *tops, name=None):
     lib.write_gds(str(out), timestamp=datetime.datetime(2025, 1, 1))
 
 
+def island(d, x, y, plate_x, plate_top):
+    """A capacitor's top plate reaches (x, y) on TopMetal1, up from below its upper edge and
+    across; there a TopVia1 onto a Metal5 island and the stack down to Metal3."""
+    d.rect(TM1, min(x, plate_x) - 1.2, y - 0.9, max(x, plate_x) + 1.2, y + 0.9)
+    d.rect(TM1, plate_x - 1.2, plate_top - 1.0, plate_x + 1.2, y)
+    d.rect(TV1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    d.rect(M5, x - 0.4, y - 0.6, x + 0.4, y + 0.6)
+    d.stack35(x, y, 1)
+
+
 # finger rows, single devices and Metal2 channels between rows, first drawn for the TIA
 PITCH = 0.42        # Metal2 track pitch
 CLEAR = 0.75        # Activ edge to the first track: gate head, then a via pad

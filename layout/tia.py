@@ -23,18 +23,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import (CLEAR, M1, M3, M5, NWELL, PITCH, PSD, RAILS, TM1, TV1, Channel,  # noqa: E402
-                  Drawing, Row, Single, kit_pcell, snap, stub, write_gds)
-
-def island(d, x, y, plate_x, plate_top):
-    """A capacitor's top plate reaches (x, y) on TopMetal1, up from below its upper edge and
-    across; there a TopVia1 onto a Metal5 island and the stack down to Metal3."""
-    d.rect(TM1, min(x, plate_x) - 1.2, y - 0.9, max(x, plate_x) + 1.2, y + 0.9)
-    d.rect(TM1, plate_x - 1.2, plate_top - 1.0, plate_x + 1.2, y)
-    d.rect(TV1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    d.rect(M5, x - 0.4, y - 0.6, x + 0.4, y + 0.6)
-    d.stack35(x, y, 1)
-
+from draw import (CLEAR, M1, M3, NWELL, PITCH, PSD, RAILS, Channel,  # noqa: E402
+                  Drawing, Row, Single, island, kit_pcell, snap, stub, write_gds)
 
 def build_amp(build, klayout):
     d = Drawing("tia_amp")
