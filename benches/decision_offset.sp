@@ -36,8 +36,8 @@ xhold held 0 cap_cmim w=18.2u l=18.2u
 vdac dac_source 0 dc {vmid}
 rdac dac_source dac 1k noisy=0
 
-xbh avdd 0 held held_b ibias_h pd hold_buffer
-xbd avdd 0 dac dac_b ibias_d pd hold_buffer
+* the drawn pair of input buffers, each with its output on its feedback input, as the top joins them
+xbuf avdd 0 held held_b held_b ibias_h dac dac_b dac_b ibias_d pd hold_buffer_pair
 xcmp avdd 0 held_b dac_b lat outp outn ibias_c pd comparator
 
 * LAT and PD through kit inverters, each driven through 5 kohm and 100 fF; a latch every 586 ns

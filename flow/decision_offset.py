@@ -3,7 +3,7 @@
 INL over those samples in the model, after the trim of a part from its own transitions.
 
 For each range (span 0.6 and 0.3 V):
-  1. `signoff sim crossings/crossings.toml decision_offset --corner tt --samples 40 --at span=S`:
+  1. `signoff sim crossings/decision_offset.toml decision_offset --corner tt --samples 40 --at span=S`:
      both input buffers and the comparator (benches/decision_offset.sp) over 40 mismatch seeds;
      each sample prints the path's offset and each buffer's own offset at the three held levels.
   2. `signoff sim signoff/delsar.toml model --corner tt --samples 0 --at span=S`: the model bench's
@@ -37,7 +37,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 import converter  # noqa: E402
 from records import RecordError, transition_linearity  # noqa: E402
 
-CONFIG = "crossings/crossings.toml"
+CONFIG = "crossings/decision_offset.toml"
 BENCH = "decision_offset"
 SPANS = (0.6, 0.3)
 LEVELS = ("low", "mid", "high")
@@ -285,12 +285,14 @@ def main():
                      "--at", f"span={span:g}", "-j", str(args.cores), "--out", str(folder / "run")],
                     ["signoff", "sim", "signoff/delsar.toml", "model", "--corner", "tt", "--samples", "0",
                      "--at", f"span={span:g}", "-j", "1", "--out", str(folder / "model")]]
-        codes_file = folder / "exit_codes.json"
+        # the commands that ran and their exit codes, which --table-only reads back
+        record = folder / "runs.json"
         if args.table_only:
-            codes = json.loads(codes_file.read_text())
+            ran = json.loads(record.read_text())
+            commands, codes = ran["commands"], ran["codes"]
         else:
             codes = [run(commands[0], folder / "run.log"), run(commands[1], folder / "model.log")]
-            codes_file.write_text(json.dumps(codes))
+            record.write_text(json.dumps({"commands": commands, "codes": codes}, indent=1))
         try:
             lines, ok, summary = range_section(span, folder, args.samples, commands, codes)
         except (OffsetError, RecordError, converter.ModelError) as error:

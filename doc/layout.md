@@ -1,12 +1,13 @@
 # Layout
 
-Three analog blocks are drawn, each by one short gdstk script in `layout/` through the shared
-steps of `layout/draw.py`: the DAC core, the TIA (amplifier and feedback network) and the mirror
-bias. Each has its own configuration of kind analog (`signoff/dac_core.toml`, `signoff/tia.toml`,
-`signoff/bias.toml`: DRC, LVS, extraction and one row on the block alone), and
-`signoff/delsar.toml` simulates their extracted netlists in every bench that holds them. The
-sample-and-hold, the input buffers and the comparator are schematics still. `make layout` writes
-every block's GDS under `build/layout/` (never committed), `make layout-png` the pictures.
+Five analog blocks are drawn, each by one short gdstk script in `layout/` through the shared
+steps of `layout/draw.py`: the DAC core, the TIA (amplifier and feedback network), the mirror
+bias, the comparator and the two input buffers as one mirrored pair. Each has its own
+configuration of kind analog (`signoff/dac_core.toml`, `signoff/tia.toml`, `signoff/bias.toml`,
+`signoff/comparator.toml`, `signoff/hold_buffer.toml`: DRC, LVS, extraction and one row on the
+block alone, with a planted layout fault), and `signoff/delsar.toml` simulates their extracted
+netlists in every bench that holds them. The sample-and-hold is a schematic still. `make layout`
+writes every block's GDS under `build/layout/` (never committed), `make layout-png` the pictures.
 
 ## The converter's rows on the drawn blocks
 
@@ -424,3 +425,186 @@ self-cascodes add 80 um2 of gate to NR, which IREF charges, and none to BP.
 The first DRC run found one error: the Metal2 track of the turnaround's middle node, which joins a
 single finger, was under Metal2's minimum area (M2.d). A row's lone middle-node track is now 0.8 um
 long. LVS matched at its first run.
+
+## comparator layout
+
+`layout/comparator.py` draws the comparator of `circuits/comparator.sp` with gdstk into
+`build/layout/comparator.gds`. The rppd segments and the cap_cmim capacitors are the kit's PCells,
+each made alone by KLayout; every transistor is drawn by the script (`draw.Row` for finger rows,
+`draw.Fet` for one transistor at any length).
+
+    python3 layout/comparator.py --out build/layout/comparator.gds
+    $PYTHON_EXE layout/png.py build/layout/comparator.gds doc/comparator.png
+
+![comparator layout](comparator.png)
+
+### Floorplan
+
+Six transistor lines, each over its own tie stripe with its own Metal2 channel above it, from the
+bottom:
+
+1. the NMOS mirror on IBIAS: XM7, XM3 (2 x 1.6 um), XM8, with the bias devices and power-down
+   switches to the right;
+2. the NMOS input pair: XM9, XM1/XM2 in ABBA (3 um fingers, a dummy on pre_n at each end), XM10,
+   with XMB4 to the right;
+3. the followers, their sinks and the latch's NMOS: XM14 XM12 XM18 XM20 XM19 XM11 XM13, the gated
+   set to the left, the gated reset, the output latch and the NMOS timing to the right;
+4. the latch's PMOS pair XM16/XM17 in an NWell of its own tied to latch_tail, XM21 and the set
+   logic to the left, XM22, the reset logic and the output latch's PMOS to the right, each in AVDD
+   wells 1.8 um away;
+5. the PMOS tails and bias: XM6 in halves either side of XM15 (2 x 2 um, on the axis), then XMB2,
+   XMB3, XMP4, the header XMH, XMP1, XM23 and the PMOS timing;
+6. the PMOS input pair XM4/XM5 in ABBA (6 um fingers, dummies on fold_n) in an NWell of its own
+   tied to tail_p.
+
+Each preamp load (XR1 left, XR2 right) is four 0.5 x 27 um rppd segments in series, mirrored, with
+the switched ends at the axis (4 x 14.01 = 56.05 kohm against 55.63 kohm for one 108 um body;
+LVS adds the series segments up to 108 um). XC1/XC2 lie above the loads with their bottom plates
+joined on Metal5 to AVSS; XC3/XC4 lie over line 3, their bottom plates stacked down to its AVSS
+tie.
+
+### Matching
+
+Every pair that must match sits mirror-symmetric about the vertical axis x = 0: both input pairs
+(ABBA, common centroid along the line, dummies at both ends), the folding sinks and cascodes, the
+loads and their capacitors, the followers with their sinks and capacitors, and the latch pair. The
+pre, fold, follow and latch nets, INP/INN and tail_n rise on Metal3 columns mirrored about the
+axis; the follow and latch pairs take the top tracks of their channels, each pair on one track
+split in mirrored halves; the cross-coupled gates have short tracks of their own, each with an
+empty track above and below; the short reaches XM20's gate straight down the axis and meets its
+driver only in line 5's channel; latch_tail, switched and head each use a mirrored pair of
+columns. Other nets rise on columns beside their devices, outside the mirrored stretch.
+
+### Results
+
+`signoff run signoff/comparator.toml -j 2` on the comparator as committed ended SIGNOFF PASS:
+
+- DRC: zero errors in the kit's KLayout deck (density and antenna rules not run).
+- LVS: a unique match, 73 devices and 35 nets on each side after parallel fingers and series
+  segments merge; the four dummy fingers drop out. Area 5,092.5 um2 (62.9 x 81.0 um).
+- Extraction: 317.6 fF of wiring (latch_p / latch_n 17.9 / 18.0 fF, follow_p / follow_n 10.7 fF
+  each, pre_n / pre_p 15.8 / 15.0 fF, latch_tail 13.1 fF, short 20.5 fF).
+- The row `comparator_decision` (`layout/comparator_decide.sp`, extracted comparator alone, 1.25 uA
+  into IBIAS, the second range's bias; worst of +-0.5 mV after a 10 mV preset of the other sign
+  at 0.3, 0.6 and 0.9 V; at most 20 ns): 14.12 ns at tt, 17.43 ns at slow, 11.61 ns at fast.
+
+XC5/XC6, the 14 fF capacitors on the latch nodes, are gone from the schematic: the drawn latch
+wiring gives that capacitance, and with both the decision at 0.5 mV took over 20 ns at tt. The
+extracted latch noise is 154 uV against 163 uV of the former schematic (comparator bench, tt).
+
+The comparator bench at tt on the extracted cell, against the former schematic with XC5/XC6 and
+wire loads (the other blocks extracted): decision for 1 mV 10.43 against 7.61 ns; offset at 0.3 /
+0.6 / 0.9 V 0.14 / 0.14 / 0.18 mV against 0.016 mV at most; noise 230 against 241 uV; supply
+20.38 against 20.58 uA; power-down 0.66 against 0.48 nA; preamp gain 4.25 against 4.32. Its
+kickback onto a bare 0.5 pF capacitor through 10 kohm rose from 0.17 to 2.26 mV: INP and INN rise
+on columns beside the fold and follow columns (INP to fold_n 6.0 fF). No row or budget covers the
+bare figure; in the converter the input buffers drive the comparator, and the hold disturbance
+through them is unchanged (0.00075 against 0.00074 LSB).
+
+### Planted fault
+
+`tests/faults/uncrossed_latch_gates.patch` (signoff/comparator.toml) draws the gates of the
+latch's cross-coupled devices (XM18, XM19, XM21, XM22) straight onto the latch_n and latch_p
+tracks, in place of their own short crossing tracks. The circuit is the same, so LVS matches it;
+but the two latch nets then take tracks one above the other, not one mirrored track, and the
+latch favours one side. The row caught it at every corner: three +0.5 mV decisions wrong at tt
+and at fast (figure 1000), 21.64 ns at slow. A load resistor drawn short, the first choice, is
+refused by LVS (XR1 L = 96 in the layout against 108 in the schematic).
+
+### Development failures of the drawing
+
+- Every decision went one way on the first extracted run: head's track ran beside latch_n (5.5 fF
+  against 0.3 fF to latch_p) and lat_b added 1.6 fF to latch_n alone; both switch at LAT's edge.
+  The latch nets moved to one mirrored top track, the timing nets out of the latch's stretch.
+- Offsets of -0.9 to +0.3 mV remained from couplings of 0.1 to 0.3 fF of the crossing tracks, the
+  short and latch_tail onto the two latch nodes (taking the latch-to-short couplings alone out of
+  the netlist moved the offset by 2.3 mV). Crossing tracks between empty ones, the short down the
+  axis, XM15 on the axis with twin latch_tail columns and twin head columns leave +0.10 mV
+  (bisection at 0.6 V, extracted, tt).
+- The decision took 17 to 22 ns at tt against 10.3 ns on the schematic: 17 to 18 fF of latch
+  wiring on top of XC5/XC6, and logic nets on full-width tracks (LAT 70 fF, 21 fF of it to OUTN;
+  short 32 fF). Logic columns beside their devices, latch_tail's columns away from the short's, and
+  XC5/XC6 removed.
+- DRC and LVS while drawing: contacts of 3.2 um Row fingers 0.04 um from the Metal1 end (M1.c1),
+  so XM6 has 1.6 um fingers; tap contacts off the 5 nm grid read as contact bars (CntB); Metal3
+  pads under the near capacitors under their minimum area (M3.d); one MIM bottom plate off the
+  AVSS strip (LVS).
+
+## input buffer pair layout
+
+`layout/hold_buffer.py` draws the two input buffers as one cell, `hold_buffer_pair` of
+`circuits/hold_buffer.sp`: the amplifier `hold_buffer_amp` drawn once and placed twice, copy 2
+reflected about the horizontal axis y = 0. `circuits/delsar.sp` instantiates the pair (XBUF, the
+held input's buffer as copy 1, the DAC side's as copy 2) and joins each feedback input to its
+output outside the cell, so that `benches/buffer_loop.sp` can open copy 1's loop on the drawn
+cell.
+
+    python3 layout/hold_buffer.py --out build/layout/hold_buffer.gds
+    $PYTHON_EXE layout/png.py build/layout/hold_buffer.gds doc/hold_buffer.png
+
+![input buffer pair layout](hold_buffer.png)
+
+### Floorplan and matching
+
+Every device faces its twin across the axis with its source and drain on the same side, so current
+flows the same way in both copies and their offsets track. Inside each copy, bottom up from the
+axis, in bands whose rows end at one right edge:
+
+1. the l = 4 um bias sinks and the tail, with dummies, on a substrate stripe centred on the axis and
+   shared with the mirrored copy;
+2. the mirror diode and the sinks XMN1/XMN2 (ABBA, dummies), beside the PMOS input pair XM3/XM4
+   (ABBA, 2 um fingers, dummies) in an NWell of its own on tail_p;
+3. the bias diode, output sink, cascodes and class-AB NMOS, beside the class-AB PMOS XMAP1/XMAP,
+   each in a small well on its own source;
+4. the replica PMOS in a well of its own;
+5. the AVDD-well PMOS beside the NMOS input pair XM1/XM2 (ABBA, 1 um fingers, dummies).
+
+Each finger is one contacted transistor; ng-split devices are drawn as separate fingers. The
+nulling resistors XRP and XRN are each five straight 0.5 x 32 um rppd strips in series between two
+dummy strips on AVSS; the Miller capacitors (cap_cmim, 11.5 x 11.5 um) lie beside the output
+trunk. The inner nodes (folding, cascode and class-AB nodes) take the lowest Metal2 tracks and the
+nearest Metal3 trunks, or none where their devices share a band; the quiet nets (IBIAS, bias_p,
+switched, mirror, PD) use a trunk column left of the rows. The two copies' AVDD, AVSS and PD
+trunks meet on the axis.
+
+### Results
+
+`signoff run signoff/hold_buffer.toml -j 3` on the pair as committed ended SIGNOFF PASS:
+
+- DRC: zero errors (density and antenna rules not run).
+- LVS: a unique match, 81 devices and 47 nets; area 16,230 um2.
+- The row `buffer_pair_offset_difference` (`layout/hold_buffer_pair.sp`, extracted pair alone;
+  at most 0.46875 mV, a tenth of the second range's LSB) is met by symmetry, the two copies
+  extracting alike: 5.5e-7 / 1.6e-7 / 5.6e-7 mV at tt / slow / fast (9.7e-8 / 1.7e-7 / 5.8e-7 mV
+  with the 150 fF Miller capacitors of the first drawing).
+
+The unity-gain loop on the extracted pair (`signoff sim signoff/delsar.toml buffer_loop`, the
+worst each time at IREF 4.5 uA and 0.3 V):
+
+| Miller capacitors | tt | slow | fast |
+|---|---|---|---|
+| 10 x 10 um (about 150 fF), schematic | 74.2 deg | 68.5 deg | 69.7 deg |
+| 10 x 10 um, extracted pair | 65.6 deg (3.8 to 17.1 MHz) | 61.1 deg (1.9 to 11.4 MHz) | 59.2 deg (5.4 to 18.1 MHz) |
+| 11.5 x 11.5 um (about 200 fF), extracted pair, as committed | 73.3 deg (2.9 to 13.7 MHz) | 67.9 deg (1.5 to 9.0 MHz) | 67.4 deg (4.2 to 14.6 MHz) |
+
+### Planted fault
+
+`tests/faults/wide_tail_finger.patch` (signoff/hold_buffer.toml) draws copy 2's tail XMTN as one
+2 um finger in place of two 1 um fingers. LVS merges parallel fingers, so it matches; but one
+2 um finger carries 7% more current than two 1 um fingers at tt and 16% more at slow (the kit's
+models, by hand), and in the run above the row read 8.46 mV at tt, 14.18 mV at slow and 0.462 mV
+at fast, caught at tt and slow (with the 150 fF capacitors: 0.352, 14.56 and 0.068 mV). A nulling resistor drawn short, the first choice, is refused by LVS (XRP L = 40 against
+160), and so is a dummy finger with its gate on gate_n. `tests/faults/no_nulling_resistor.patch`
+(signoff/delsar.toml) now patches the layout script too, with a build key; the patched layout
+matches the patched schematic in LVS.
+
+### Development failures of the drawing
+
+The first drawn pair (one trunk column, tracks at minimum pitch) gave buffer_loop 20.9 deg at tt,
+against 74.2 deg on the schematic: 50 to 85 fF of wiring on the inner nodes, where the schematic
+had 1 fF. On the schematic at tt, 30 fF on one node cost up to 8.3 deg (fold_2), 7.8 (mirror_n),
+5 (mirror_p), 4.8 (sink_1) and 3.8 deg (gate_p). Right-aligned rows, inner nets on the lowest
+tracks and nearest trunks, devices grouped by node, the class-AB PMOS beside their NMOS twins and
+the resistors beside the inner trunks brought it to 65.6 / 61.1 / 59.2 deg; each inner node still
+carries 5 to 13 fF, and the wells of XMAP/XMAP1 sit on gate_p and mirror_p. The Miller capacitors
+went from 150 to 200 fF (table above).
