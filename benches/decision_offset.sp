@@ -25,8 +25,9 @@ xmoh ibias_h mirror bench bench sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=
 xmod ibias_d mirror bench bench sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
 xmoc ibias_c mirror bench bench sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=15.4u pd=15.4u
 * the reference's wiring and decoupling: without it the mirror's gate, a diode fed by an ideal
-* source, stopped 3 of 40 second-range samples with 'timestep too small' at the trial latch edge
-cmirror mirror bench 200f
+* source, stopped 3 of 40 second-range samples with 'timestep too small' at the trial latch edge,
+* and with 200 fF one of 40 main-range samples (seed 13, which ran to its end with 1 pF)
+cmirror mirror bench 1p
 
 * the held input through 10 kohm onto the 0.5 pF hold capacitor; the DAC output from a
 * low-impedance source through 1 kohm

@@ -2,7 +2,7 @@
 """The decision path's offset over mismatch samples at tt in both ranges, and the converter's DNL and
 INL over those samples in the model, after the trim of a part from its own transitions.
 
-For each range (span 0.6 and 0.3 V):
+For each range (span 0.6 and 0.3 V), the two ranges at once:
   1. `signoff sim crossings/decision_offset.toml decision_offset --corner tt --samples 40 --at span=S`:
      both input buffers and the comparator (benches/decision_offset.sp) over 40 mismatch seeds;
      each sample prints the path's offset and each buffer's own offset at the three held levels.
@@ -174,11 +174,14 @@ def stats(values):
             "median": statistics.median(magnitudes)}
 
 
-def run(command, log):
+def start(command, log):
     print(" ".join(command), flush=True)
     with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT)
-    return result.returncode
+        return subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT, cwd=ROOT)
+
+
+def git(*arguments):
+    return subprocess.run(["git", *arguments], capture_output=True, text=True, cwd=ROOT).stdout.strip()
 
 
 def range_section(span, folder, count, commands, codes):
@@ -187,16 +190,18 @@ def range_section(span, folder, count, commands, codes):
     levels_v = [converter.NOMINAL_VMID + span * k for k in converter.OFFSET_LEVELS]
     samples, failures = read_samples(folder / "run", count)
     parameters, where = model_parameters(folder / "model")
+    exits = [f"exit {code}" if code is not None else "exit not recorded" for code in codes]
     lines = [f"## Range VMID +- {span / 2 * 1e3:g} mV (LSB {lsb_mv:.4g} mV, IREF "
              f"{10 * span / 0.6:g} uA nominal)", "",
-             f"Runs: `{' '.join(commands[0])}` (exit {codes[0]}); "
-             f"`{' '.join(commands[1])}` (exit {codes[1]}, its parameters {where.name}). "
+             f"Runs: `{' '.join(commands[0])}` ({exits[0]}); "
+             f"`{' '.join(commands[1])}` ({exits[1]}, its parameters {where.name}). "
              f"{len(samples)} of {count} samples ran to the end.", ""]
     if failures:
         lines += ["| sample that did not run to its end | reason |", "|---|---|"]
         lines += [f"| {index} | {reason} |" for index, reason in sorted(failures.items())]
         lines.append("")
-    ok = not failures and codes[0] == 0 and codes[1] == 0
+    # an exit code not recorded is judged by the samples' own logs, read above
+    ok = not failures and all(code in (0, None) for code in codes)
     if len(samples) < 2:
         return lines + ["Too few samples for a sigma.", ""], False, f"span {span:g}: too few samples"
 
@@ -273,28 +278,39 @@ def main():
         sys.exit("decision_offset: at least two samples are needed for a sigma")
 
     out = (ROOT / args.out).resolve()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            cwd=ROOT).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                           text=True, cwd=ROOT).stdout.strip()
-    sections, passed, summaries = [], True, []
-    for span in SPANS:
-        folder = out / f"span_{span:g}".replace(".", "p")
-        folder.mkdir(parents=True, exist_ok=True)
-        commands = [["signoff", "sim", CONFIG, BENCH, "--corner", "tt", "--samples", str(args.samples),
-                     "--at", f"span={span:g}", "-j", str(args.cores), "--out", str(folder / "run")],
-                    ["signoff", "sim", "signoff/delsar.toml", "model", "--corner", "tt", "--samples", "0",
-                     "--at", f"span={span:g}", "-j", "1", "--out", str(folder / "model")]]
-        # the commands that ran and their exit codes, which --table-only reads back
-        record = folder / "runs.json"
-        if args.table_only:
-            ran = json.loads(record.read_text())
-            commands, codes = ran["commands"], ran["codes"]
-        else:
-            codes = [run(commands[0], folder / "run.log"), run(commands[1], folder / "model.log")]
-            record.write_text(json.dumps({"commands": commands, "codes": codes}, indent=1))
+    folders = {span: out / f"span_{span:g}".replace(".", "p") for span in SPANS}
+    if not args.table_only:
+        # both ranges' samples and model benches at once: the cores go to the samples, one each to
+        # the two model benches
+        cores = max(1, (args.cores - len(SPANS)) // len(SPANS))
+        ran = {}
+        for span, folder in folders.items():
+            folder.mkdir(parents=True, exist_ok=True)
+            commands = [["signoff", "sim", CONFIG, BENCH, "--corner", "tt", "--samples",
+                         str(args.samples), "--at", f"span={span:g}", "-j", str(cores), "--out",
+                         str(folder / "run")],
+                        ["signoff", "sim", "signoff/delsar.toml", "model", "--corner", "tt",
+                         "--samples", "0", "--at", f"span={span:g}", "-j", "1", "--out",
+                         str(folder / "model")]]
+            ran[span] = {"commands": commands, "commit": git("rev-parse", "--short", "HEAD"),
+                         "uncommitted": bool(git("status", "--porcelain", "--untracked-files=no")),
+                         "started": f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
+                         "processes": [start(commands[0], folder / "run.log"),
+                                       start(commands[1], folder / "model.log")]}
+        for span, folder in folders.items():
+            record = ran[span]
+            record["codes"] = [process.wait() for process in record.pop("processes")]
+            # the commands that ran and their exit codes, which --table-only reads back
+            (folder / "runs.json").write_text(json.dumps(record, indent=1))
+
+    sections, passed, summaries, runs = [], True, [], []
+    for span, folder in folders.items():
+        record = json.loads((folder / "runs.json").read_text())
+        runs.append(f"commit {record['commit']}{' with uncommitted changes' if record['uncommitted'] else ''}, "
+                    f"started {record['started']}")
         try:
-            lines, ok, summary = range_section(span, folder, args.samples, commands, codes)
+            lines, ok, summary = range_section(span, folder, args.samples, record["commands"],
+                                               record["codes"])
         except (OffsetError, RecordError, converter.ModelError) as error:
             sys.exit(f"decision_offset: {error}")
         sections += lines
@@ -305,9 +321,8 @@ def main():
         if (out / "span_0p6" / "run" / "netlists").is_dir() else []
     head = ["<!-- written by flow/decision_offset.py (make decision-offset): edit the script, not this "
             "file -->", "# Decision path offset over mismatch", "",
-            f"Every figure below comes from `python3 flow/decision_offset.py` at commit {commit}"
-            f"{' with uncommitted changes' if dirty else ''}, "
-            f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC, at tt (1.2 V, 27 C). "
+            "Every figure below comes from `python3 flow/decision_offset.py`, its runs at "
+            + "; ".join(sorted(set(runs))) + ", at tt (1.2 V, 27 C). "
             "benches/decision_offset.sp bisects the held input against the DAC output through both "
             "input buffers into the comparator, as in the macro, at the held levels VMID - span/2, "
             "VMID and VMID + span/2; mismatch comes from the kit's mismatch models, samples 1 to "
