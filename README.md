@@ -25,7 +25,7 @@ DAC's output, so that the hold capacitor never supplies the comparator's gate ch
                         SUM                 +-------------------------------------------+   |   |   |
                  +-------+--------+                     PEN[5:0] NEN[5:0]                    |   |  CLK
                  | DAC core: P    |<---------------------------------------------------------+   |
-                 | and N arrays   |  (DAC core, TIA and bias drawn)                               PD
+                 | and N arrays   |  (drawn: DAC core, TIA, bias, buffer pair, comparator)        PD
                  +-------^--------+
                          | mirror and cascode bias
   IREF --------> +----------------+
@@ -101,6 +101,10 @@ layouts in `doc/layout.md`.
 
 ![bias](doc/bias.png)
 
+![comparator](doc/comparator.png)
+
+![input buffer pair](doc/hold_buffer.png)
+
 ## Use
 
 | pin | direction | function |
@@ -143,8 +147,11 @@ the nominal IREF follow. Outside CI, `make crossings` runs each block's shortest
 crossings of the specification's ranges, in both ranges (`doc/crossings.md`), `make
 narrow-dnl-mismatch` the second range's DNL over 40 mismatch seeds (`doc/mismatch.md`), `make
 comparator-offset` the comparator's offset over 40 mismatch seeds (`doc/comparator_offset.md`),
-`make layout` draws the DAC core, the TIA and the bias into `build/layout/` and `make layout-png`
-writes `doc/dac_core.png`, `doc/tia.png` and `doc/bias.png` from them, `make flow` takes the controller through the kit's stock OpenROAD flow
+`make decision-offset` the decision path's offset (both input buffers and the comparator, extracted)
+over 40 mismatch seeds in both ranges and the converter's DNL and INL over them in the model
+(`doc/decision_offset.md`; `CORES=n` runs n simulations at a time), `make layout` draws the DAC core,
+the TIA, the bias, the comparator and the input buffer pair into `build/layout/` and `make layout-png`
+writes their pictures in `doc/`, `make flow` takes the controller through the kit's stock OpenROAD flow
 and `make flow-png` writes `doc/sar_ctrl.png`, and `make records` runs the model's full linearity,
 long spectra and trims at each corner with the datasheet's plots (`doc/records.md`). The project
 needs ngspice (with its Icarus link for d_cosim), Yosys (with `read_slang`), Icarus Verilog,
@@ -152,9 +159,9 @@ KLayout, Magic, Netgen, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `$
 IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest, gdstk and matplotlib, and
 `signoff`, the sign-off tool on PATH. Only a run of `signoff` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. `.ci/run`
-installs the packages, runs the tests, builds the controller and the DAC core's GDS and runs
-`signoff run` on every configuration in `signoff/` (`delsar`, and `dac_core` for the drawn core's
-DRC, LVS and extraction).
+installs the packages, runs the tests, builds the controller and the drawn blocks' GDS and runs
+`signoff run` on every configuration in `signoff/` (`delsar`, and `dac_core`, `tia`, `bias`,
+`comparator` and `hold_buffer` for each drawn block's DRC, LVS, extraction, row and planted fault).
 
 ## Layout of the project
 
@@ -164,9 +171,9 @@ DRC, LVS and extraction).
 | `rtl/` | the SAR controller in SystemVerilog |
 | `benches/` | ngspice decks, and the controller's Icarus benches in `benches/logic/` |
 | `model/` | gm/ID sweeps, the DNL, INL and settling extractors, the trim, the converter model and its bench, with tests |
-| `layout/` | the DAC core's layout script (gdstk), its picture and its own static bench |
-| `crossings/` | the configuration of the crossing corners, outside CI |
+| `layout/` | one gdstk layout script a drawn block, the drawing steps they share (`draw.py`), the picture writer and each block's own bench |
+| `crossings/` | the configurations of the crossing corners and of the decision path's offset over mismatch, outside CI |
 | `flow/` | synthesis of the controller onto sg13g2_stdcell, its SPICE netlist and its co-simulated netlist, its OpenROAD flow and corner timing, the crossings, offset and records runs, run minutes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | the datasheet, design review, design failures, run times, records, crossings, comparator offset, layout, gm/ID tables |
+| `doc/` | the datasheet, design review, design failures, run times, records, crossings, comparator and decision-path offset, layout, gm/ID tables |
