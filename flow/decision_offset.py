@@ -199,6 +199,10 @@ def range_section(span, folder, count, commands, codes):
     if failures:
         lines += ["| sample that did not run to its end | reason |", "|---|---|"]
         lines += [f"| {index} | {reason} |" for index, reason in sorted(failures.items())]
+        # signoff's own word on the runs that failed, such as a time-out, which no run log holds
+        told = [line.strip() for line in (folder / "run.log").read_text(errors="replace").splitlines()
+                if line.startswith(f"{BENCH} tt")] if (folder / "run.log").exists() else []
+        lines += ["", "signoff sim printed: " + (" ".join(f"`{line}`" for line in told) or "nothing")]
         lines.append("")
     # an exit code not recorded is judged by the samples' own logs, read above
     ok = not failures and all(code in (0, None) for code in codes)
@@ -250,7 +254,8 @@ def range_section(span, folder, count, commands, codes):
               f"{dnl_p95:.3f} | {max(dnl):.3f} | under {DNL_BUDGET} |",
               f"| INL, 63 transitions against ideal, LSB | {nominal['inl']:.3f} | "
               f"{statistics.median(inl):.3f} | {inl_p95:.3f} | {max(inl):.3f} | under {INL_BUDGET} |",
-              "", f"Budget: {'met' if within else 'missed'} in this range.", "",
+              "", f"Budget: {'met' if within else 'missed'} in this range, over the {len(samples)} of "
+              f"{count} samples that ran to the end.", "",
               "| seed | " + " | ".join(f"path {v:.2f} V mV" for v in levels_v)
               + " | buffers' difference at mid mV | DNL LSB | INL LSB |",
               "|---|---|---|---|---|---|---|"]

@@ -142,21 +142,24 @@ transistor run of the whole converter has.
 
 ## Results
 
-Each row's figure at each corner, its view, and the run that made it. The DAC core, the TIA and the
-mirror bias are drawn and simulated as the netlists that Magic extracts (capacitance only); the
-sample-and-hold, the input buffers and the comparator are schematics, all on transistors.
-"extracted" is a figure whose bench simulates drawn blocks alone (signoff reports the row as met);
-"extracted, with schematics" one whose bench also simulates an undrawn block (signoff reports the
-row as met on the schematic). In the whole-channel rows the controller acts as its synthesised
-gate-level netlist in Icarus (d_cosim); the macro row simulates `delsar` with the controller's
-transistors. "model" is `model/converter.py` with the block parameters that the model bench
-simulates at the same corner. Rows marked CI come from `signoff run signoff/delsar.toml` in the
-`.ci/run` of commit 6d9c292 on a clean clone (every row met, five faults caught, SIGNOFF PASS; the
-drawn blocks' own configurations SIGNOFF PASS). Rows marked records come from `make records` at
-commit f42ff80 (`doc/records.md`), before the bias, buffer and TIA changes of the second range and
-the drawing of the TIA and bias; rows marked offset from `make comparator-offset`
-(`doc/comparator_offset.md`); the second range's mismatch from `make narrow-dnl-mismatch` at commit
-14af122 (`doc/mismatch.md`), before the TIA and the bias were drawn.
+Each row's figure at each corner, its view, and the run that made it. The DAC core, the TIA, the
+mirror bias and the input buffer pair are drawn and simulated as the netlists that Magic extracts
+(capacitance only). The comparator is drawn and signed off alone (`signoff/comparator.toml`), but
+the converter's benches simulate its schematic, since with its extracted netlist the second range's
+decision margin missed at slow (`signoff/pending`, `comparator_in_converter`); the sample-and-hold
+is not drawn. All are transistors. "extracted" is a figure whose bench simulates drawn blocks alone
+(signoff reports the row as met); "extracted, with schematics" one whose bench also simulates the
+comparator's or the sample-and-hold's schematic (signoff reports the row as met on the schematic).
+In the whole-channel rows the controller acts as its synthesised gate-level netlist in Icarus
+(d_cosim); the macro row simulates `delsar` with the controller's transistors. "model" is
+`model/converter.py` with the block parameters that the model bench simulates at the same corner.
+Rows marked CI come from `signoff run signoff/delsar.toml` in the `.ci/run` of commit 588fc8e on a
+clean clone (every row met, five faults caught, SIGNOFF PASS; the drawn blocks' own configurations
+SIGNOFF PASS). Rows marked records come from `make records` at commit f42ff80 (`doc/records.md`),
+before the bias, buffer and TIA changes of the second range and the drawing of the blocks; rows
+marked offset from `make decision-offset` (`doc/decision_offset.md`); the second range's mismatch
+from `make narrow-dnl-mismatch` at commit 14af122 (`doc/mismatch.md`), before the TIA and the bias
+were drawn.
 
 ### Main range (0.3 to 0.9 V, IREF 10 uA nominal)
 
@@ -171,19 +174,20 @@ the drawing of the TIA and bias; rows marked offset from `make comparator-offset
 | the macro, `delsar` with the controller's transistors, code 42, two frames | 0 LSB | 0 (42, 42) | | | extracted, with schematics | CI |
 | settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.030 | 0.033 | 0.026 | extracted, with schematics | CI |
 | first DV after power-down release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted, with schematics | CI |
-| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 0.80 us | 0.76 us | 0.85 us | extracted, with schematics | CI |
+| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 0.79 us | 0.76 us | 0.83 us | extracted, with schematics | CI |
 | active power, analog supply, six levels | at most 300 uW | 131 to 153 | | | extracted, with schematics | CI |
-| power-down current, AVDD plus IREF pin | at most 200 nA | | | 66.7 | extracted, with schematics | CI |
-| TIA phase margin, IREF 4.5 to 11.2 uA | at least 60 deg | 69.2 | 71.4 | 66.9 | extracted, with schematics | CI |
-| input buffer phase margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 73.9 | 68.1 | 69.4 | schematic | CI |
-| hold disturbance, eight levels | (0.1 LSB budget) | 0.0032 LSB | 0.0026 LSB | 0.0056 LSB | extracted, with schematics | CI |
-| decision-path noise (.noise estimate) | (0.05 LSB budget, 469 uV) | 366 uV | 415 uV | 425 uV | schematic | CI |
+| power-down current, AVDD plus IREF pin | at most 200 nA | | | 66.9 | extracted, with schematics | CI |
+| TIA phase margin, IREF 4.5 to 11.2 uA | at least 60 deg | 69.1 | 71.3 | 66.7 | extracted, with schematics | CI |
+| input buffer phase margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 73.3 | 67.9 | 67.4 | extracted pair, comparator schematic | CI |
+| hold disturbance, eight levels | (0.1 LSB budget) | 0.0044 LSB | 0.0037 LSB | 0.0062 LSB | extracted, with schematics | CI |
+| decision-path noise (.noise estimate) | (0.05 LSB budget, 469 uV) | 393 uV | 489 uV (over the budget, `signoff/pending`) | 444 uV | extracted pair, comparator schematic | CI |
 | model DNL against the static levels | at most 0.15 LSB | 0.017 | 0.016 | 0.019 | model, extracted, with schematics | CI |
 | missing and non-monotonic codes, slow ramp, trimmed | 0 | 0 | 0 | 0 | model | CI |
 | SNDR, 1 kHz at -1 dBFS, 8192 points (stretch) | at least 35 dB | 36.5 | 36.6 | 36.1 | model | CI |
 | SNDR, 65,536 points / ENOB | | 36.6 dB / 5.78 | 36.5 dB / 5.77 | 36.3 dB / 5.73 | model | records |
 | IREF and VMID trims | | 9.857 uA, 0.5992 V | 9.129 uA, 0.5997 V | 10.72 uA, 0.5969 V | extracted, with schematics | CI |
-| comparator offset over 40 mismatch seeds, sigma at 0.3 / 0.6 / 0.9 V | (none) | 2.4 / 2.3 / 3.8 mV | | | schematic | offset |
+| decision path's offset over 40 mismatch seeds (37 ran), sigma at 0.3 / 0.6 / 0.9 V | (none) | 5.5 / 5.6 / 9.5 mV | | | extracted buffer pair and comparator | offset |
+| converter DNL / INL over those seeds after the trim of a part, p95 | 0.8 / 0.5 LSB (budget) | 0.020 / 0.496 LSB | | | model | offset |
 | controller self-checking bench and reset test | 0 | 0, 0 | | | Icarus, RTL | CI |
 | controller routed: violations; worst slack with 5% derate | 0; at least 0 ns | 0; 0.507 ns slow library, 0.093 ns fast library | | | routed block | CI |
 
@@ -197,12 +201,14 @@ the drawing of the TIA and bias; rows marked offset from `make comparator-offset
 | decision margin, inputs 0.25 LSB either side of each b4 level | 0 LSB | 0 | 0 | 0 | extracted, with schematics | CI |
 | settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.096 | 0.130 | 0.089 | extracted, with schematics | CI |
 | first DV after power-down release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted, with schematics | CI |
-| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 1.10 us | 1.33 us | 1.20 us | extracted, with schematics | CI |
+| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 1.11 us | 1.34 us | 1.19 us | extracted, with schematics | CI |
 | active power, analog supply, level 3 | at most 300 uW | 69.0 | | | extracted, with schematics | CI |
-| hold disturbance, eight levels | (0.1 LSB budget) | 0.0047 LSB | 0.0042 LSB | 0.0074 LSB | extracted, with schematics | CI |
-| decision-path noise (.noise estimate) | (0.1 LSB budget, 469 uV) | 475 uV (0.101 LSB) | 474 uV | 557 uV (0.119 LSB) | schematic | CI |
+| hold disturbance, eight levels | (0.1 LSB budget) | 0.0068 LSB | 0.0062 LSB | 0.0090 LSB | extracted, with schematics | CI |
+| decision-path noise (.noise estimate) | (0.1 LSB budget, 469 uV) | 514 uV (0.110 LSB) | 571 uV | 582 uV (0.124 LSB) | extracted pair, comparator schematic | CI |
+| decision path's offset over 40 mismatch seeds (39 ran), sigma at 0.45 / 0.6 / 0.75 V | (none) | 6.6 / 6.6 / 6.7 mV | | | extracted buffer pair and comparator | offset |
+| converter DNL / INL over those seeds after the trim of a part, p95 | 0.8 / 0.5 LSB (budget) | 0.008 / 0.213 LSB | | | model | offset |
 | model DNL against the static levels | at most 0.15 LSB | 0.021 | 0.021 | 0.023 | model, extracted, with schematics | CI |
-| missing and non-monotonic codes; SNDR (model) | | 0; 36.2 dB | 0; 36.3 dB | 0; 35.9 dB | model | CI |
+| missing and non-monotonic codes; SNDR (model) | | 0; 36.1 dB | 0; 36.1 dB | 0; 35.8 dB | model | CI |
 | IREF and VMID trims | | 4.887 uA, 0.5993 V | 4.515 uA, 0.5996 V | 5.353 uA, 0.5981 V | extracted, with schematics | CI |
 
 ### Drawn blocks alone
@@ -212,6 +218,8 @@ the drawing of the TIA and bias; rows marked offset from `make comparator-offset
 | DAC core: DNL of the 64 static currents | at most 0.6 LSB | 0.038 | 0.016 | 0.055 | extracted | CI (`signoff/dac_core.toml`) |
 | TIA: transimpedance, amplifier and feedback network alone | 9.375 kOhm within 3%, tt | 9,380 ohm | | | extracted | CI (`signoff/tia.toml`) |
 | bias: worst output against its ratio to IREF, at 10 and 5 uA | at most 5% | 2.24% | 2.05% | 2.74% | extracted | CI (`signoff/bias.toml`) |
+| comparator: decision for +-0.5 mV after a 10 mV preset, 0.3 / 0.6 / 0.9 V, 1.25 uA | at most 20 ns | 14.1 ns | 17.4 ns | 11.6 ns | extracted | CI (`signoff/comparator.toml`) |
+| input buffer pair: systematic offset difference under DAC-like steps, 1.25 uA each | at most 0.469 mV | 5.5e-7 mV | 1.6e-7 mV | 5.6e-7 mV | extracted | CI (`signoff/hold_buffer.toml`) |
 
 The TIA's and the buffers' phase margins hold both ranges, since their benches sweep IREF from 4.5
 to 11.2 uA. Level 4 lies 2.3 LSB above mid-rail, 0.2 LSB below the 34 to 35 transition, and the
@@ -223,12 +231,14 @@ about 1.5% high, since the feedback resistor now meets its own row, so levels 5 
 code low, within the row. The decision-path noise of the second range sits at its budget at tt and
 over it at fast; it stands in `signoff/pending`.
 
-Planted faults, each caught in the CI run of 6d9c292: a late b4 latch window in the RTL (logic
+Planted faults, each caught in the CI run of 588fc8e: a late b4 latch window in the RTL (logic
 bench), the TIA's Miller capacitor drawn at the feedback capacitor's size (tia_loop), the input
-buffers' nulling resistors left out (buffer_loop), one b4 sub-unit of each array on the b3 gate line
-in the layout (DNL), the TIA's output source drawn for its rest current (model agreement; 0.61 LSB at
-slow by hand on the drawn TIA) and, in `signoff/tia.toml`, the feedback resistor drawn a tenth short
-(transimpedance).
+buffers' nulling resistors left out, in schematic and layout (buffer_loop), one b4 sub-unit of each
+array on the b3 gate line in the layout (DNL), the TIA's output source drawn for its rest current
+(model agreement; 0.61 LSB at slow by hand on the drawn TIA), in `signoff/tia.toml` the feedback
+resistor drawn a tenth short (transimpedance), in `signoff/comparator.toml` the latch's
+cross-coupled gates drawn straight onto their nets' tracks (decision time), and in
+`signoff/hold_buffer.toml` one copy's tail drawn as one wide finger (offset difference).
 
 ## Curves
 
@@ -263,9 +273,10 @@ block parameters, trim and noise estimates.
 
 ![spectrum](plots/spectrum.png)
 
-**Layout** of the DAC core, the TIA (amplifier left, feedback network right) and the mirror bias
-(the drawn GDS of `layout/dac_core.py`, `layout/tia.py` and `layout/bias.py`; `doc/layout.md`), and
-of the routed controller (the kit's stock OpenROAD flow, `flow/run_flow.sh`).
+**Layout** of the DAC core, the TIA (amplifier left, feedback network right), the mirror bias, the
+comparator and the input buffer pair (the drawn GDS of `layout/dac_core.py`, `layout/tia.py`,
+`layout/bias.py`, `layout/comparator.py` and `layout/hold_buffer.py`; `doc/layout.md`), and of the
+routed controller (the kit's stock OpenROAD flow, `flow/run_flow.sh`).
 
 ![DAC core](dac_core.png)
 
@@ -273,13 +284,20 @@ of the routed controller (the kit's stock OpenROAD flow, `flow/run_flow.sh`).
 
 ![bias](bias.png)
 
+![comparator](comparator.png)
+
+![input buffer pair](hold_buffer.png)
+
 ![controller](sar_ctrl.png)
 
 ## Open items
 
 What is not met stands in `signoff/pending`, which CI prints: the comparator's offset over mismatch
-(`comparator_offset`), CI's time of 30 minutes (`ci_time`, `doc/runtime.md`), and the decision
-path's noise budget in the second range (`narrow_decision_noise`) and the sample-and-hold's pedestal
-in that range at the slow and fast crossings (`narrow_pedestal`). The DAC core, the TIA and the bias
-are drawn and extracted; the comparator, the input buffers and the sample-and-hold are not drawn
-yet, so every row whose bench simulates one of them is met on the schematic.
+(`comparator_offset`, until `make decision-offset` has measured the decision path within its
+budget), CI's time of 30 minutes (`ci_time`, `doc/runtime.md`), the decision path's noise budget in
+both ranges (`decision_noise`, `narrow_decision_noise`), the sample-and-hold's pedestal in the
+second range at the slow and fast crossings (`narrow_pedestal`), the drawn comparator in the
+converter's benches (`comparator_in_converter`), and one item of the sign-off tool
+(`lvs_resistor_bodies`). The DAC core, the TIA, the bias and the input buffer pair are drawn and
+extracted in every bench; the comparator is drawn and signed off alone; the sample-and-hold is not
+drawn yet, so every row whose bench simulates it or the comparator is met on the schematic.

@@ -11,17 +11,29 @@ writes every block's GDS under `build/layout/` (never committed), `make layout-p
 
 ## The converter's rows on the drawn blocks
 
-The clean-clone `.ci/run` of commit 6d9c292 simulated the DAC core, the TIA and the bias as their
-extracted netlists in every bench of `signoff/delsar.toml` and ended SIGNOFF PASS: every row of
-both ranges met at every corner, five faults caught. signoff reports dnl, dnl_mismatch, inl and
-narrow_dnl as met (their bench, dac_static, holds the bias, the DAC core and the TIA alone). It
-reports settling, tia_phase_margin and model_agreement, and every whole-channel row, as met on the
-schematic: the settling and loop benches load VDAC with the comparator's input buffer and the
-comparator, as in the macro, and the model bench also simulates the decision path and the
-sample-and-hold, none of which is drawn yet.
+The clean-clone `.ci/run` of commit 588fc8e simulated the DAC core, the TIA, the bias and the input
+buffer pair as their extracted netlists in every bench of `signoff/delsar.toml`; the comparator is
+drawn and signed off alone (`signoff/comparator.toml`), but the converter's benches simulate its
+schematic, since with its extracted netlist narrow_decision_margin missed at slow (comparator
+section below, `signoff/pending`). signoff reports dnl, dnl_mismatch, inl and narrow_dnl as met
+(their bench, dac_static, holds the bias, the DAC core and the TIA alone), and every row whose
+bench also holds the comparator or the sample-and-hold as met on the schematic.
 
-Rows that moved by more than a tenth of their margin from the figures of the clean-clone run of
-14af122 (DAC core extracted, bias and TIA schematics):
+Rows and budgets that moved with the drawn buffer pair and the comparator's schematic without its
+latch capacitors, against the clean-clone run of 6d9c292:
+
+| figure | corner | before | now | why |
+|---|---|---|---|---|
+| buffer_phase_margin (at least 60 deg) | tt, slow, fast | 73.9, 68.1, 69.4 deg | 73.3, 67.9, 67.4 deg | the drawn pair's inner wiring, against Miller capacitors of 200 fF for 150 fF (buffer section below) |
+| decision-path noise, main range (budget 469 uV) | tt, slow, fast | 366, 415, 425 uV | 393, 489, 444 uV | the comparator's schematic lost its 14 fF latch capacitors to the drawn wiring, which the converter does not simulate yet |
+| decision-path noise, second range (budget 469 uV) | tt, slow, fast | 475, 474, 557 uV | 514, 571, 582 uV | the same |
+| hold disturbance (budget 0.1 LSB) | fast, second range | 0.0074 LSB | 0.0090 LSB | the drawn buffer pair and the comparator's schematic; not taken apart |
+
+Every other row moved by less than a tenth of its margin; the codes of every conversion and
+decision-margin input are those of the run of 6d9c292.
+
+Rows that moved by more than a tenth of their margin when the TIA and the bias were drawn, from the
+figures of the clean-clone run of 14af122 (DAC core extracted, bias and TIA schematics):
 
 | row | corner | before | now | why |
 |---|---|---|---|---|
