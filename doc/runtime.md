@@ -15,6 +15,7 @@ cost follows the number of transistors and of time points, and the solver matter
 | `.ci/run` on a clean clone, commit 7e81e72 (documents after 673583c), empty HOME, alone on the machine | 49.7 min in all; `signoff run signoff/delsar.toml` 48.5 min (spec 2,723 s, faults 185 s), `signoff/dac_core.toml` 0.9 min | 353 min for delsar (21,156 s user, 49 s system) | the same rows met; SIGNOFF OPEN and SIGNOFF PASS |
 | `.ci/run` on a clean clone, commit 2aa82ed, empty HOME, alone on the machine | 24.1 min in all; `signoff run signoff/delsar.toml` 23.3 min (spec 1,048 s, faults 347 s) | 136 min for delsar (8,135 s user, 43 s system) | the controller co-simulated in the whole-channel benches; the model and flow benches and a fourth fault added; SIGNOFF PASS on both configurations |
 | `.ci/run` on a clean clone, commit 0a881ba, empty HOME; the decision-offset target's simulations shared the machine (ten at a time for its first hour, then at nice 19) | about 78 min to the end of `signoff/delsar.toml`, which took 69.4 min (spec 3,067 s, faults 1,098 s); bias 0.2, comparator 3.1, dac_core 1.0 min | 349 min for delsar (20,955 s user, 102 s system) | DAC core, TIA, bias and input buffer pair extracted, comparator schematic; every row met, one fault's patch no longer applied (no_nulling_resistor), so delsar ended SIGNOFF FAIL and .ci/run stopped before hold_buffer and tia |
+| `.ci/run` on a clean clone, commit 588fc8e, empty HOME; the decision-offset target's last simulations ran beside it at nice 19 for its first 45 minutes | 62.9 min in all; `signoff run signoff/delsar.toml` 59.2 min (spec 2,882 s, faults 670 s); the five drawn blocks' configurations 2.9 min | 269 min for delsar (16,119 s user, 79 s system) | DAC core, TIA, bias and input buffer pair extracted, comparator schematic; every configuration SIGNOFF PASS, exit 0 |
 
 Run minutes of each bench (`python3 flow/run_minutes.py build/signoff/delsar`, which `.ci/run`
 prints; each run is one ngspice thread, so its time is close to its CPU time), in the CI run of
