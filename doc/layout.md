@@ -5,8 +5,9 @@ steps of `layout/draw.py`: the DAC core, the TIA (amplifier and feedback network
 bias, the comparator and the two input buffers as one mirrored pair. Each has its own
 configuration of kind analog (`signoff/dac_core.toml`, `signoff/tia.toml`, `signoff/bias.toml`,
 `signoff/comparator.toml`, `signoff/hold_buffer.toml`: DRC, LVS, extraction and one row on the
-block alone, with a planted layout fault), and `signoff/delsar.toml` simulates their extracted
-netlists in every bench that holds them. The sample-and-hold is a schematic still. `make layout`
+block alone, with a planted layout fault). `signoff/delsar.toml` simulates the extracted netlists of
+all but the comparator in every bench that holds them; for the comparator it still simulates the
+schematic (section below, `signoff/pending`). The sample-and-hold is a schematic still. `make layout`
 writes every block's GDS under `build/layout/` (never committed), `make layout-png` the pictures.
 
 ## The converter's rows on the drawn blocks
