@@ -167,6 +167,13 @@ def kit_pcell(build, klayout, pcell, params, name):
         f"top.write({str(out)!r})\n")
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = str(Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
+    # the kit's PCell library, as it loads, writes each module it preprocesses to
+    # <temp dir>/<module>_pre.py, imports it and deletes it; KLayout runs started together (the
+    # fault copies build at once) then delete each other's files and SG13_dev is not registered.
+    # Each run gets a temp folder of its own.
+    tmp = build / f"{name}_tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    env["TMPDIR"] = str(tmp.resolve())
     if out.exists():
         out.unlink()
     subprocess.run([klayout, "-zz", "-n", "sg13g2", "-r", str(script)], check=True, env=env)

@@ -336,3 +336,13 @@ capacitors went from 150 to 200 fF: 73.3 / 67.9 / 67.4 deg on the extracted pair
 
 **A nulling resistor drawn short was meant as the planted fault; LVS refused it** (XRP L = 40
 against 160 um). The fault became copy 2's tail drawn as one 2 um finger for two 1 um fingers.
+
+## Layout build
+
+**A fault copy's TIA build failed at random in CI** (`AttributeError: 'NoneType' object has no
+attribute 'layout'` in the KLayout script of `kit_pcell`). The kit's PCell library, as it loads,
+writes each module it preprocesses to `<temp dir>/<module>_pre.py`, imports it and deletes it; KLayout
+runs started at once (the fault copies build together) deleted each other's files, and SG13_dev was
+not registered. 7 of 60 such runs, 12 at a time, failed here. Fix: each KLayout run of
+`layout/draw.py` gets its own TMPDIR under build; 0 of 60 failed, and every block's GDS is
+byte-identical.
