@@ -28,6 +28,11 @@ xmoc ibias_c mirror bench bench sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=
 * source, stopped 3 of 40 second-range samples with 'timestep too small' at the trial latch edge,
 * and with 200 fF one of 40 main-range samples (seed 13, which ran to its end with 1 pF)
 cmirror mirror bench 1p
+* each bias pin's wiring and decoupling: without it main-range seed 33 stopped with 'timestep too
+* small' at ibias_h at a trial latch edge; with 200 fF on each it ran to its end
+cbias_h ibias_h 0 200f
+cbias_d ibias_d 0 200f
+cbias_c ibias_c 0 200f
 
 * the held input through 10 kohm onto the 0.5 pF hold capacitor; the DAC output from a
 * low-impedance source through 1 kohm

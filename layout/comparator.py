@@ -39,10 +39,13 @@ R_PITCH = 1.5      # segment pitch, 1 um between bodies
 R_INNER = 1.28     # segment's origin from the axis; its inner contact sits 1.0 um from it
 
 # columns of the mirrored nets (x < 0 and x > 0) and of the nets on the axis; the latch's and the
-# followers' stay inside the mirrored stretch of their lines, clear of the latch timing at the right
+# followers' stay inside the mirrored stretch of their lines, clear of the latch timing at the right;
+# the gated set's and reset's outputs and the output latch's halves beside their devices, clear of
+# IBIAS (11.95) and PD (15.13) at the right
 MIRRORED = {"pre_n": -7.15, "pre_p": 7.15, "follow_n": -4.0, "follow_p": 4.0,
             "latch_p": -4.8, "latch_n": 4.8, "fold_n": -2.4, "fold_p": 2.4,
-            "INP": -3.2, "INN": 3.2, "tail_n": 0.0, "short^": 0.0}
+            "INP": -3.2, "INN": 3.2, "tail_n": 0.0, "short^": 0.0,
+            "set_b": -12.8, "reset_b": 12.8, "OUTP": -14.2, "OUTN": 14.2}
 # nets on a twin of columns, mirrored, so that they reach the latch alike from both sides
 TWIN = {"latch_tail": 1.6, "switched": 0.8, "head": 5.6}
 # columns that serve some channels only (0 to 5, bottom up; "side" is the net's own column at
@@ -126,11 +129,14 @@ def lines():
               ["pre_n", "INP", "INN", "INN", "INP", "pre_n"]),
           row(2.0, 0.5, ["pre_p", "fold_p"], ["cascode"])],                # XM10
          [fet(0.2, 6.0, n, "cascode", "cascode")])                          # XMB4
-    # the gated set left and the gated reset right, mirrored; the output latch and the latch
-    # timing beyond the reset
+    # the gated set and the output latch's OUTP half left, the gated reset and its OUTN half
+    # right, mirrored, so that set_b and reset_b stay on their own side of the latch; the latch
+    # timing beyond the OUTN half
     c = ("n", n,
-         [fet(0.5, 0.13, "set_b", "latch_p", "set_s"),                      # XM32
-          fet(0.5, 0.13, "set_s", "LAT", n)],                               # XM33
+         [fet(0.5, 0.13, "outp_s", "OUTN", "OUTP"),                         # XM40
+          fet(0.5, 0.13, n, "set_b", "outp_s"),                             # XM41
+          fet(0.5, 0.13, "set_b", "LAT", "set_s"),                          # XM32
+          fet(0.5, 0.13, "set_s", "latch_p", n)],                           # XM33
          [row(1.0, 2.0, [n, "follow_n"], ["IBIAS"]),                        # XM14
           row(0.6, 4.0, ["follow_n", "switched"], ["pre_n"]),               # XM12
           fet(0.4, 1.0, n, "latch_n~", "latch_p"),                          # XM18
@@ -138,29 +144,27 @@ def lines():
           fet(0.4, 1.0, "latch_n", "latch_p~", n),                          # XM19
           row(0.6, 4.0, ["switched", "follow_p"], ["pre_p"]),               # XM11
           row(1.0, 2.0, ["follow_p", n], ["IBIAS"])],                       # XM13
-         [fet(0.5, 0.13, n, "LAT", "reset_s"),                              # XM37
-          fet(0.5, 0.13, "reset_s", "latch_n", "reset_b"),                  # XM36
-          fet(0.5, 0.13, n, "set_b", "outp_s"),                             # XM41
-          fet(0.5, 0.13, "outp_s", "OUTN", "OUTP"),                         # XM40
-          fet(0.5, 0.13, "OUTN", "OUTP", "outn_s"),                         # XM44
+         [fet(0.5, 0.13, n, "latch_n", "reset_s"),                          # XM37
+          fet(0.5, 0.13, "reset_s", "LAT", "reset_b"),                      # XM36
           fet(0.5, 0.13, "outn_s", "reset_b", "outn_t"),                    # XM45
+          fet(0.5, 0.13, "OUTN", "OUTP", "outn_s"),                         # XM44
           fet(0.5, 0.13, "outn_t", "pd_b", n),                              # XM47
           fet(0.3, 0.13, n, "LAT", "lat_b"),                                # XM24
           fet(0.3, 0.13, n, "lat_b", "lat_d"),                              # XM26
           fet(0.3, 0.13, n, "lat_d", "short")])                             # XM28
     # the latch's pmos pair in its own NWell on latch_tail
     d = ("p", p,
-         [fet(0.5, 0.3, "set_b", "latch_p", p),                             # XM31
+         [fet(0.5, 0.3, p, "OUTN", "OUTP"),                                 # XM39
+          fet(0.5, 0.3, "OUTP", "set_b", p),                                # XM38
+          fet(0.5, 0.3, "set_b", "latch_p", p),                             # XM31
           fet(0.5, 0.3, "set_b", "LAT", p),                                 # XM30
           fet(0.2, 2.0, "head", "latch_n~", "latch_p")],                    # XM21
          [row(4.0, 0.6, ["latch_p", "latch_tail", "latch_n"], ["follow_n", "follow_p"])],
          [fet(0.2, 2.0, "latch_n", "latch_p~", "head"),                     # XM22
           fet(0.5, 0.3, p, "LAT", "reset_b"),                               # XM34
           fet(0.5, 0.3, p, "latch_n", "reset_b"),                           # XM35
-          fet(0.5, 0.3, p, "set_b", "OUTP"),                                # XM38
-          fet(0.5, 0.3, p, "OUTN", "OUTP"),                                 # XM39
-          fet(0.5, 0.3, p, "OUTP", "OUTN"),                                 # XM43
           fet(0.5, 0.3, p, "reset_b", "OUTN"),                              # XM42
+          fet(0.5, 0.3, "OUTN", "OUTP", p),                                 # XM43
           fet(0.5, 0.3, p, "pd_b", "OUTN")])                                # XM46
     # the latch's tail XM15 between the halves of the preamp's tail XM6, on the axis
     e = ("p", p, [],
@@ -319,25 +323,46 @@ def build(build_dir, klayout):
             near = min(own[net[:-1]], key=lambda x: min(abs(x - lo), abs(x - hi)))
             ch[net] = (min(lo, near), max(hi, near))
         top_nets = [n for pair in TOP for n in pair] + cross
-        order = [n for a, b in PAIRS for n in (a, b) if n in ch and n not in top_nets]
-        order += sorted((n for n in ch if n not in order and n not in top_nets),
-                        key=lambda n: ch[n][0])
-        ends, track = [], {}
-        for net in order:
-            lo, hi = ch[net]
-            for k, end in enumerate(ends):
-                if end + 1.0 < lo:
-                    ends[k] = hi
-                    track[net] = k
-                    break
+        # LAT, which spans the channel, on its lowest track: the pairs above it see it alike.
+        # Each track takes nets 1 um apart; the two halves of a pair take the lowest track that
+        # holds both, so that each sees the mirror of the other's neighbours
+        used, track = [], {}
+
+        def put(nets):
+            for k in range(len(used) + 1):
+                if k == len(used):
+                    used.append([])
+                if all(h + 1.0 < ch[n][0] or ch[n][1] + 1.0 < lo
+                       for n in nets for lo, h in used[k]):
+                    for n in nets:
+                        used[k].append(ch[n])
+                        track[n] = k
+                    return
+
+        if "LAT" in ch:
+            put(["LAT"])
+        # the reset switch's gate on the next track, its stub short and far below the crossing
+        # tracks: three tracks under latch_n~ it gave latch_n 0.03 fF more of the short than
+        # latch_p, 0.4 mV of offset at tt
+        if "short^" in ch:
+            put(["short^"])
+        for a, b in PAIRS:
+            halves = [n for n in (a, b) if n in ch and n not in top_nets]
+            if len(halves) == 2 and ch[a][1] + 1.0 < ch[b][0]:
+                put(halves)
             else:
-                track[net] = len(ends)
-                ends.append(hi)
+                for n in halves:
+                    put([n])
+        for n in sorted((n for n in ch if n not in track and n not in top_nets),
+                        key=lambda n: ch[n][0]):
+            put([n])
+        ends = [max(h for _, h in t) for t in used]
         # the cross-coupled gates' tracks between two empty ones on each side, so that they
-        # see only each other
+        # see only each other; latch_n~ lower in the second channel and latch_p~ in the third,
+        # so that the short's column meets the two halves alike
         if cross:
             ends += [math.inf] * 2
-            for net in sorted(cross):
+            for net in sorted(cross, reverse=i == 3):
                 track[net] = len(ends)
                 ends.append(math.inf)
             ends += [math.inf] * 2

@@ -319,8 +319,18 @@ sample-and-hold's pedestal, so 0.27 mV of the 0.25 LSB margin was left at the b4
 extracted path's systematic offset at slow is -0.21 to -0.25 mV (benches/decision_offset.sp
 without mismatch, against -0.02 to +0.10 mV with the comparator's schematic); the comparator
 decided high with the buffers' outputs 0.335 mV apart the other way. The same level with the
-comparator's schematic and the drawn buffers converted 15. Not mended: signoff/delsar.toml
-simulates the comparator's schematic until its drawn offset is taken out (signoff/pending).
+comparator's schematic and the drawn buffers converted 15. Three causes, found on the extracted
+comparator alone (offset by bisection at 0.3 V with the second range's bias): the gated set and
+reset stacks had the latch-driven nmos on top, so their inner node kept the last decision (0.14 or
+0.40 V at slow) and LAT's next edge kicked it into the latch (-0.74 mV after a low decision,
++0.37 mV after a high one); the OUTP half of the SR latch sat on the far side of the cell from the
+OUTN half, so set and reset wiring differed; and the short track coupled to the two latch nets
+unequally. Fix: LAT's nmos on top in each stack, the SR latch halves mirrored about the cell's axis,
+and the latch and short tracks assigned in pairs (short to latch_p / latch_n 0.372 / 0.370 fF).
+Extracted offset +0.09 mV at slow, +0.03 mV at tt, the same after either decision;
+comparator_decision 14.0 / 19.2 / 11.6 ns (the swapped stacks cost 1.6 ns at slow);
+signoff/delsar.toml now simulates the extracted comparator, and the conversion bench at slow and
+fast (span 0.3, levels 2, 5, 7 and 8) gave decision_error_lsb 0 at every level.
 
 **A load resistor drawn short was meant as the planted fault; LVS refused it** (XR1 L = 96 against
 108 um): signoff adds up the lengths of series straight rppd segments. The fault became the
