@@ -461,10 +461,11 @@ bottom:
 2. the NMOS input pair: XM9, XM1/XM2 in ABBA (3 um fingers, a dummy on pre_n at each end), XM10,
    with XMB4 to the right;
 3. the followers, their sinks and the latch's NMOS: XM14 XM12 XM18 XM20 XM19 XM11 XM13, the gated
-   set to the left, the gated reset, the output latch and the NMOS timing to the right;
-4. the latch's PMOS pair XM16/XM17 in an NWell of its own tied to latch_tail, XM21 and the set
-   logic to the left, XM22, the reset logic and the output latch's PMOS to the right, each in AVDD
-   wells 1.8 um away;
+   set and the OUTP half of the output latch to the left, the gated reset, the OUTN half and the
+   NMOS timing to the right;
+4. the latch's PMOS pair XM16/XM17 in an NWell of its own tied to latch_tail, XM21, the set logic
+   and the OUTP half's PMOS to the left, XM22, the reset logic and the OUTN half's PMOS to the
+   right, each in AVDD wells 1.8 um away;
 5. the PMOS tails and bias: XM6 in halves either side of XM15 (2 x 2 um, on the axis), then XMB2,
    XMB3, XMP4, the header XMH, XMP1, XM23 and the PMOS timing;
 6. the PMOS input pair XM4/XM5 in ABBA (6 um fingers, dummies on fold_n) in an NWell of its own
@@ -486,20 +487,31 @@ axis; the follow and latch pairs take the top tracks of their channels, each pai
 split in mirrored halves; the cross-coupled gates have short tracks of their own, each with an
 empty track above and below; the short reaches XM20's gate straight down the axis and meets its
 driver only in line 5's channel; latch_tail, switched and head each use a mirrored pair of
-columns. Other nets rise on columns beside their devices, outside the mirrored stretch.
+columns. The two halves of the output SR latch, each beside the gated stack that drives it, are
+mirrored too, on mirrored set_b / reset_b and OUTP / OUTN columns, so the set and the reset see the
+same wiring. Tracks are given in pairs: the two halves of a mirrored net pair take the lowest track
+free for both, LAT the lowest track of its channels, the short the track next to the latch pair's.
+Other nets rise on columns beside their devices, outside the mirrored stretch.
 
 ### Results
 
-`signoff run signoff/comparator.toml -j 2` on the comparator as committed ended SIGNOFF PASS:
+`signoff run signoff/comparator.toml` on the comparator of commit 503d3c9 ended SIGNOFF PASS:
 
 - DRC: zero errors in the kit's KLayout deck (density and antenna rules not run).
-- LVS: a unique match, 73 devices and 35 nets on each side after parallel fingers and series
-  segments merge; the four dummy fingers drop out. Area 5,092.5 um2 (62.9 x 81.0 um).
-- Extraction: 317.6 fF of wiring (latch_p / latch_n 17.9 / 18.0 fF, follow_p / follow_n 10.7 fF
-  each, pre_n / pre_p 15.8 / 15.0 fF, latch_tail 13.1 fF, short 20.5 fF).
+- LVS: 64 devices and 9 ports match after parallel fingers and series segments merge; the four
+  dummy fingers drop out. Area 4,693.8 um2 (59.5 x 78.9 um).
+- Extraction: 336.1 fF of wiring (latch_p / latch_n 16.7 / 16.8 fF, follow_p / follow_n 10.2 /
+  10.3 fF, pre_n / pre_p 16.2 / 15.6 fF, latch_tail 13.0 fF, short 22.3 fF, LAT 39.6 fF).
 - The row `comparator_decision` (`layout/comparator_decide.sp`, extracted comparator alone, 1.25 uA
   into IBIAS, the second range's bias; worst of +-0.5 mV after a 10 mV preset of the other sign
-  at 0.3, 0.6 and 0.9 V; at most 20 ns): 14.12 ns at tt, 17.43 ns at slow, 11.61 ns at fast.
+  at 0.3, 0.6 and 0.9 V; at most 20 ns): 14.04 ns at tt, 19.23 ns at slow, 11.61 ns at fast.
+  The slow figure leaves 0.77 ns: LAT's nmos on top of each gated stack (below) cost 1.6 ns there,
+  against 17.43 ns with the former stacks; a 1 um latch-driven nmos in each stack gave 18.63 ns in
+  one trial run, not kept: its wider gates load the latch nodes, and the offset runs below were made
+  without it.
+- Systematic offset of the extracted comparator alone (comparator bench's input stepped by
+  bisection at 0.3 V, the second range's bias): +0.03 mV at tt, +0.09 mV at slow, +0.10 mV at slow
+  after a high decision in place of a low one; hand runs, not a row.
 
 XC5/XC6, the 14 fF capacitors on the latch nodes, are gone from the schematic: the drawn latch
 wiring gives that capacitance, and with both the decision at 0.5 mV took over 20 ns at tt. The
@@ -538,6 +550,13 @@ refused by LVS (XR1 L = 96 in the layout against 108 in the schematic).
   wiring on top of XC5/XC6, and logic nets on full-width tracks (LAT 70 fF, 21 fF of it to OUTN;
   short 32 fF). Logic columns beside their devices, latch_tail's columns away from the short's, and
   XC5/XC6 removed.
+- In the converter the extracted comparator missed narrow_decision_margin at slow (level 7, code 16
+  for 15): it kept a memory of its last decision, -0.74 mV after a low and +0.37 mV after a high
+  one at slow. The gated set and reset stacks had the latch-driven nmos on top; their inner node
+  held 0.14 or 0.40 V from the last decision and LAT's next edge kicked it into the latch. LAT's
+  nmos went on top, the SR latch halves were mirrored (the OUTP half had sat on the far side of the
+  cell), and the latch and short tracks were given in pairs (short to latch_p / latch_n 0.372 /
+  0.370 fF); the offset fell to +0.09 mV at slow, the same after either decision.
 - DRC and LVS while drawing: contacts of 3.2 um Row fingers 0.04 um from the Metal1 end (M1.c1),
   so XM6 has 1.6 um fingers; tap contacts off the 5 nm grid read as contact bars (CntB); Metal3
   pads under the near capacitors under their minimum area (M3.d); one MIM bottom plate off the
