@@ -329,9 +329,12 @@ specification alone. The built converter was reviewed at the same time.
      - The decision path's random offset is neither trimmed nor budgeted; a comparator sigma of
        2.3 mV is 0.49 LSB of the second range.
      - serious
-     - *open*: the decision path's offset over 40 seeds at three held levels in each range, carried
-       through the model to the converter's DNL and INL after a VMID trim from the transitions.
-     - ``signoff/pending`` (``comparator_offset``).
+     - The decision path (both input buffers and the comparator) is drawn with common-centroid
+       pairs and a mirrored buffer pair; its offset over 40 seeds at three held levels in each
+       range, extracted, is carried through the model to the converter's DNL and INL after a VMID
+       trim from the transitions: DNL p95 0.012 / 0.008 LSB, INL p95 0.344 / 0.209 LSB against
+       0.8 / 0.5 LSB (commit 388ad83, tt, 40 of 40 seeds in each range).
+     - ``make decision-offset`` (``doc/decision_offset.md``), outside CI.
    * - b5
      - 0.43 mV rms of decision-path noise is 0.092 LSB of the second range, and the buffers'
        noise rises as their current halves.

@@ -98,9 +98,9 @@ counted as a miss for one static level whose operating point ngspice solved fals
 (`doc/failures.md`); a transient from that point settles on an even step. The decision path's offset
 over 40 mismatch seeds (both input buffers and the comparator, extracted; `make decision-offset`,
 `doc/decision_offset.md`) gives the model's converter, trimmed as a part from its own transitions,
-DNL p95 0.020 and 0.008 LSB and INL p95 0.496 and 0.213 LSB in the main and second range (budgets
-0.8 and 0.5 LSB), on the 37 and 39 seeds that ran to their end; it stands open in `signoff/pending`
-until every seed runs. The model's full
+DNL p95 0.012 and 0.008 LSB and INL p95 0.344 and 0.209 LSB in the main and second range (budgets
+0.8 and 0.5 LSB), with every one of the 40 seeds run to its end in each range (runs at commit
+388ad83, tt). The model's full
 linearity, long spectra and trims are in `doc/records.md`, the crossings in `doc/crossings.md`, the
 layouts in `doc/layout.md`.
 

@@ -157,7 +157,7 @@ Rows marked CI come from `signoff run signoff/delsar.toml` in the `.ci/run` of c
 clean clone (every row met, five faults caught, SIGNOFF PASS; the drawn blocks' own configurations
 SIGNOFF PASS). Rows marked records come from `make records` at commit f42ff80 (`doc/records.md`),
 before the bias, buffer and TIA changes of the second range and the drawing of the blocks; rows
-marked offset from `make decision-offset` (`doc/decision_offset.md`); the second range's mismatch
+marked offset from `make decision-offset` at commit 388ad83 (`doc/decision_offset.md`); the second range's mismatch
 from `make narrow-dnl-mismatch` at commit 14af122 (`doc/mismatch.md`), before the TIA and the bias
 were drawn.
 
@@ -186,8 +186,8 @@ were drawn.
 | SNDR, 1 kHz at -1 dBFS, 8192 points (stretch) | at least 35 dB | 36.5 | 36.6 | 36.1 | model | CI |
 | SNDR, 65,536 points / ENOB | | 36.6 dB / 5.78 | 36.5 dB / 5.77 | 36.3 dB / 5.73 | model | records |
 | IREF and VMID trims | | 9.857 uA, 0.5992 V | 9.129 uA, 0.5997 V | 10.72 uA, 0.5969 V | extracted, with schematics | CI |
-| decision path's offset over 40 mismatch seeds (37 ran), sigma at 0.3 / 0.6 / 0.9 V | (none) | 5.5 / 5.6 / 9.5 mV | | | extracted buffer pair and comparator | offset |
-| converter DNL / INL over those seeds after the trim of a part, p95 | 0.8 / 0.5 LSB (budget) | 0.020 / 0.496 LSB | | | model | offset |
+| decision path's offset over 40 mismatch seeds (40 ran), sigma at 0.3 / 0.6 / 0.9 V | (none) | 5.7 / 5.8 / 9.1 mV | | | extracted buffer pair and comparator | offset |
+| converter DNL / INL over those seeds after the trim of a part, p95 | 0.8 / 0.5 LSB (budget) | 0.012 / 0.344 LSB | | | model | offset |
 | controller self-checking bench and reset test | 0 | 0, 0 | | | Icarus, RTL | CI |
 | controller routed: violations; worst slack with 5% derate | 0; at least 0 ns | 0; 0.507 ns slow library, 0.093 ns fast library | | | routed block | CI |
 
@@ -205,8 +205,8 @@ were drawn.
 | active power, analog supply, level 3 | at most 300 uW | 69.0 | | | extracted, with schematics | CI |
 | hold disturbance, eight levels | (0.1 LSB budget) | 0.0068 LSB | 0.0062 LSB | 0.0090 LSB | extracted, with schematics | CI |
 | decision-path noise (.noise estimate) | (0.1 LSB budget, 469 uV) | 514 uV (0.110 LSB) | 571 uV | 582 uV (0.124 LSB) | extracted pair, comparator schematic | CI |
-| decision path's offset over 40 mismatch seeds (39 ran), sigma at 0.45 / 0.6 / 0.75 V | (none) | 6.6 / 6.6 / 6.7 mV | | | extracted buffer pair and comparator | offset |
-| converter DNL / INL over those seeds after the trim of a part, p95 | 0.8 / 0.5 LSB (budget) | 0.008 / 0.213 LSB | | | model | offset |
+| decision path's offset over 40 mismatch seeds (40 ran), sigma at 0.45 / 0.6 / 0.75 V | (none) | 7.4 / 7.3 / 7.4 mV | | | extracted buffer pair and comparator | offset |
+| converter DNL / INL over those seeds after the trim of a part, p95 | 0.8 / 0.5 LSB (budget) | 0.008 / 0.209 LSB | | | model | offset |
 | model DNL against the static levels | at most 0.15 LSB | 0.021 | 0.021 | 0.023 | model, extracted, with schematics | CI |
 | missing and non-monotonic codes; SNDR (model) | | 0; 36.1 dB | 0; 36.1 dB | 0; 35.8 dB | model | CI |
 | IREF and VMID trims | | 4.887 uA, 0.5993 V | 4.515 uA, 0.5996 V | 5.353 uA, 0.5981 V | extracted, with schematics | CI |
@@ -292,12 +292,10 @@ routed controller (the kit's stock OpenROAD flow, `flow/run_flow.sh`).
 
 ## Open items
 
-What is not met stands in `signoff/pending`, which CI prints: the comparator's offset over mismatch
-(`comparator_offset`, until `make decision-offset` has measured the decision path within its
-budget), CI's time of 30 minutes (`ci_time`, `doc/runtime.md`), the decision path's noise budget in
-both ranges (`decision_noise`, `narrow_decision_noise`), the sample-and-hold's pedestal in the
-second range at the slow and fast crossings (`narrow_pedestal`), the drawn comparator in the
-converter's benches (`comparator_in_converter`), and one item of the sign-off tool
-(`lvs_resistor_bodies`). The DAC core, the TIA, the bias and the input buffer pair are drawn and
-extracted in every bench; the comparator is drawn and signed off alone; the sample-and-hold is not
-drawn yet, so every row whose bench simulates it or the comparator is met on the schematic.
+What is not met stands in `signoff/pending`, which CI prints: CI's time of 30 minutes (`ci_time`,
+`doc/runtime.md`), the decision path's noise budget in both ranges (`decision_noise`,
+`narrow_decision_noise`), the sample-and-hold's pedestal in the second range at the slow and fast
+crossings (`narrow_pedestal`), and one item of the sign-off tool (`lvs_resistor_bodies`). The DAC
+core, the TIA, the bias, the comparator and the input buffer pair are drawn and extracted in every
+bench; the sample-and-hold is not drawn yet, so every row whose bench simulates it is met on the
+schematic.
