@@ -35,24 +35,22 @@ DAC's output, so that the hold capacitor never supplies the comparator's gate ch
 
 ## Results
 
-Figures from `signoff run signoff/delsar.toml` in the `.ci/run` of commit 588fc8e on a clean clone
+Figures from `signoff run signoff/delsar.toml` in the `.ci/run` of commit 45b0023 on a clean clone
 with an empty HOME, 8 cores: every row met, faults 5 of 5 caught, SIGNOFF PASS; the configurations
 of the drawn blocks (`signoff/dac_core.toml`, `signoff/tia.toml`, `signoff/bias.toml`,
 `signoff/comparator.toml`, `signoff/hold_buffer.toml`) ended SIGNOFF PASS in the same run, with
 zero DRC errors and an LVS match on each. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs
 passives) and fast (ff, 1.32 V, 70 C, bcs passives). Every analog block is transistors. The DAC
-core, the TIA, the mirror bias and the input buffer pair are drawn and simulated as the netlists
-that Magic extracts (capacitance only). The comparator is drawn and signed off alone, but the
-converter's benches still simulate its schematic: with its extracted netlist the second range's
-decision margin missed at slow (`signoff/pending`, `comparator_in_converter`). The sample-and-hold
-is not drawn. "extracted" in the table is a row whose bench simulates only drawn blocks, which
-signoff reports as met; "extracted, with schematics" is a row whose bench also simulates the
-comparator's or the sample-and-hold's schematic, which signoff reports as met on the schematic. In
-the whole-channel benches the controller acts as its synthesised gate-level netlist on the kit's
-cell models, in Icarus through d_cosim; the macro bench simulates `delsar` itself with the
-controller's transistors. "model" is the Python model with block parameters that the model bench
-simulates at the same corner. The full table, with each run, is in the
-[datasheet](doc/datasheet.md).
+core, the TIA, the mirror bias, the comparator and the input buffer pair are drawn and simulated as
+the netlists that Magic extracts (capacitance only). The sample-and-hold is not drawn. "extracted"
+in the table is a row whose bench simulates only drawn blocks, which signoff reports as met;
+"extracted, with schematics" is a row whose bench also simulates the sample-and-hold's schematic
+or the kit's standard-cell netlist of the inverters that drive its logic inputs, which signoff
+reports as met on the schematic. In the whole-channel benches the controller acts as its
+synthesised gate-level netlist on the kit's cell models, in Icarus through d_cosim; the macro
+bench simulates `delsar` itself with the controller's transistors. "model" is the Python model
+with block parameters that the model bench simulates at the same corner. The full table, with
+each run, is in the [datasheet](doc/datasheet.md).
 
 The second input range, 0.45 to 0.75 V (one LSB 4.6875 mV), is selected by IREF alone (5 uA
 nominal). Its rows are the project's own (`signoff/delsar.toml`), each the specification's row in
@@ -67,23 +65,23 @@ since its 40 static runs would lengthen CI further.
 | decision_margin, b4 level +- 0.25 LSB, first frame | 0 LSB | 0 | 0 | 0 | 0 | 0 | 0 | extracted, with schematics |
 | settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.030 | 0.033 | 0.026 | 0.096 | 0.130 | 0.089 | extracted, with schematics |
 | wakeup, first DV after release | at most 10 us | 7.91 | 7.91 | 7.91 | 7.91 | 7.91 | 7.91 | extracted, with schematics |
-| active_power (six levels; second range level 3) | at most 300 uW | 131 to 153 | | | 69.0 | | | extracted, with schematics |
+| active_power (six levels; second range level 3) | at most 300 uW | 131 to 153 | | | 68.9 | | | extracted, with schematics |
 | pd_current, AVDD plus IREF pin | at most 200 nA | | | 66.9 | | | | extracted, with schematics |
 | function_typical, untrimmed, six levels, two frames | at most 1 LSB | 1 (levels 5, 6) | | | | | | extracted, with schematics |
 | macro_typical, `delsar` with the controller's transistors, two frames | 0 LSB | 0 | | | | | | extracted, with schematics |
-| tia_phase_margin, IREF 4.5 to 11.2 uA | at least 60 deg | 69.1 | 71.3 | 66.7 | (same run) | | | extracted, with schematics |
-| buffer_phase_margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 73.3 | 67.9 | 67.4 | (same run) | | | extracted pair, comparator schematic |
+| tia_phase_margin, IREF 4.5 to 11.2 uA | at least 60 deg | 69.1 | 71.3 | 66.7 | (same run) | | | extracted |
+| buffer_phase_margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 72.1 | 66.8 | 66.0 | (same run) | | | extracted |
 | model_agreement (DNL, model against static levels) | at most 0.15 LSB | 0.017 | 0.016 | 0.019 | 0.021 | 0.021 | 0.023 | model, extracted, with schematics |
 | model_codes (slow ramp, trimmed) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | model |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | | Icarus |
 | flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0 violations; 0.507 ns slow, 0.093 ns fast | | | | | | routed controller |
 | inl (stretch) | at most 0.5 LSB | 0.21 | 0.11 | 0.47 | | | | extracted |
-| sndr (stretch) | at least 35 dB | 36.5 | 36.6 | 36.1 | 36.1 | 36.1 | 35.8 | model |
+| sndr (stretch) | at least 35 dB | 36.5 | 36.6 | 36.1 | 36.2 | 36.3 | 35.8 | model |
 | TIA alone: transimpedance (`signoff/tia.toml`) | 9.375 kOhm within 3%, tt | 9.38 kOhm | | | | | | extracted |
 | bias alone: outputs against their ratio to IREF, 10 and 5 uA (`signoff/bias.toml`) | at most 5% | 2.24% | 2.05% | 2.74% | (same run) | | | extracted |
 | DAC core alone: DNL (`signoff/dac_core.toml`) | at most 0.6 LSB | 0.038 | 0.016 | 0.055 | | | | extracted |
-| comparator alone: decision for 0.5 mV at 1.25 uA (`signoff/comparator.toml`) | at most 20 ns | 14.1 | 17.4 | 11.6 | (the second range's bias) | | | extracted |
-| buffer pair alone: systematic offset difference (`signoff/hold_buffer.toml`) | at most 0.469 mV | 5.5e-7 mV | 1.6e-7 mV | 5.6e-7 mV | (the second range's bias) | | | extracted |
+| comparator alone: decision for 0.5 mV at 1.25 uA (`signoff/comparator.toml`) | at most 20 ns | 14.0 | 19.2 | 11.6 | (the second range's bias) | | | extracted |
+| buffer pair alone: systematic offset difference (`signoff/hold_buffer.toml`) | at most 0.469 mV | 4.3e-7 mV | 7.9e-8 mV | 5.2e-7 mV | (the second range's bias) | | | extracted |
 
 Trimmed codes (ideal 1, 16, 30, 34, 49, 62, and 15 and 48 for levels 7 and 8): exact at every
 corner in the main range but level 4 at fast, which gives 35 for 34; in the second range level 4

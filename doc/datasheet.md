@@ -143,17 +143,16 @@ transistor run of the whole converter has.
 ## Results
 
 Each row's figure at each corner, its view, and the run that made it. The DAC core, the TIA, the
-mirror bias and the input buffer pair are drawn and simulated as the netlists that Magic extracts
-(capacitance only). The comparator is drawn and signed off alone (`signoff/comparator.toml`), but
-the converter's benches simulate its schematic, since with its extracted netlist the second range's
-decision margin missed at slow (`signoff/pending`, `comparator_in_converter`); the sample-and-hold
-is not drawn. All are transistors. "extracted" is a figure whose bench simulates drawn blocks alone
-(signoff reports the row as met); "extracted, with schematics" one whose bench also simulates the
-comparator's or the sample-and-hold's schematic (signoff reports the row as met on the schematic).
+mirror bias, the comparator and the input buffer pair are drawn and simulated as the netlists that
+Magic extracts (capacitance only); the sample-and-hold is not drawn. All are transistors.
+"extracted" is a figure whose bench simulates drawn blocks alone (signoff reports the row as met);
+"extracted, with schematics" one whose bench also simulates the sample-and-hold's schematic or
+the kit's standard-cell netlist of the inverters that drive the bench's logic inputs (signoff
+reports the row as met on the schematic).
 In the whole-channel rows the controller acts as its synthesised gate-level netlist in Icarus
 (d_cosim); the macro row simulates `delsar` with the controller's transistors. "model" is
 `model/converter.py` with the block parameters that the model bench simulates at the same corner.
-Rows marked CI come from `signoff run signoff/delsar.toml` in the `.ci/run` of commit 588fc8e on a
+Rows marked CI come from `signoff run signoff/delsar.toml` in the `.ci/run` of commit 45b0023 on a
 clean clone (every row met, five faults caught, SIGNOFF PASS; the drawn blocks' own configurations
 SIGNOFF PASS). Rows marked records come from `make records` at commit f42ff80 (`doc/records.md`),
 before the bias, buffer and TIA changes of the second range and the drawing of the blocks; rows
@@ -177,10 +176,10 @@ were drawn.
 | wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 0.79 us | 0.76 us | 0.83 us | extracted, with schematics | CI |
 | active power, analog supply, six levels | at most 300 uW | 131 to 153 | | | extracted, with schematics | CI |
 | power-down current, AVDD plus IREF pin | at most 200 nA | | | 66.9 | extracted, with schematics | CI |
-| TIA phase margin, IREF 4.5 to 11.2 uA | at least 60 deg | 69.1 | 71.3 | 66.7 | extracted, with schematics | CI |
-| input buffer phase margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 73.3 | 67.9 | 67.4 | extracted pair, comparator schematic | CI |
-| hold disturbance, eight levels | (0.1 LSB budget) | 0.0044 LSB | 0.0037 LSB | 0.0062 LSB | extracted, with schematics | CI |
-| decision-path noise (.noise estimate) | (0.05 LSB budget, 469 uV) | 393 uV | 489 uV (over the budget, `signoff/pending`) | 444 uV | extracted pair, comparator schematic | CI |
+| TIA phase margin, IREF 4.5 to 11.2 uA | at least 60 deg | 69.1 | 71.3 | 66.7 | extracted | CI |
+| input buffer phase margin, 0.3 to 0.9 V, IREF 4.5 to 11.2 uA | at least 60 deg | 72.1 | 66.8 | 66.0 | extracted | CI |
+| hold disturbance, eight levels | (0.1 LSB budget) | 0.0042 LSB | 0.0037 LSB | 0.0059 LSB | extracted, with schematics | CI |
+| decision-path noise (.noise estimate) | (0.05 LSB budget, 469 uV) | 346 uV | 406 uV | 397 uV | extracted, with schematics | CI |
 | model DNL against the static levels | at most 0.15 LSB | 0.017 | 0.016 | 0.019 | model, extracted, with schematics | CI |
 | missing and non-monotonic codes, slow ramp, trimmed | 0 | 0 | 0 | 0 | model | CI |
 | SNDR, 1 kHz at -1 dBFS, 8192 points (stretch) | at least 35 dB | 36.5 | 36.6 | 36.1 | model | CI |
@@ -201,14 +200,14 @@ were drawn.
 | decision margin, inputs 0.25 LSB either side of each b4 level | 0 LSB | 0 | 0 | 0 | extracted, with schematics | CI |
 | settling of b4 and the half unit, 300 ns to the next latch | at most 0.5 LSB | 0.096 | 0.130 | 0.089 | extracted, with schematics | CI |
 | first DV after power-down release | at most 10 us | 7.91 | 7.91 | 7.91 | extracted, with schematics | CI |
-| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 1.11 us | 1.34 us | 1.19 us | extracted, with schematics | CI |
-| active power, analog supply, level 3 | at most 300 uW | 69.0 | | | extracted, with schematics | CI |
-| hold disturbance, eight levels | (0.1 LSB budget) | 0.0068 LSB | 0.0062 LSB | 0.0090 LSB | extracted, with schematics | CI |
-| decision-path noise (.noise estimate) | (0.1 LSB budget, 469 uV) | 514 uV (0.110 LSB) | 571 uV | 582 uV (0.124 LSB) | extracted pair, comparator schematic | CI |
+| wake-up of the DAC and TIA to 0.25 LSB (model bench) | (3 us budget) | 1.10 us | 1.34 us | 1.19 us | extracted, with schematics | CI |
+| active power, analog supply, level 3 | at most 300 uW | 68.9 | | | extracted, with schematics | CI |
+| hold disturbance, eight levels | (0.1 LSB budget) | 0.0066 LSB | 0.0058 LSB | 0.0088 LSB | extracted, with schematics | CI |
+| decision-path noise (.noise estimate) | (0.1 LSB budget, 469 uV) | 448 uV (0.096 LSB) | 459 uV (0.098 LSB) | 516 uV (0.110 LSB, over the budget, `signoff/pending`) | extracted, with schematics | CI |
 | decision path's offset over 40 mismatch seeds (40 ran), sigma at 0.45 / 0.6 / 0.75 V | (none) | 7.4 / 7.3 / 7.4 mV | | | extracted buffer pair and comparator | offset |
 | converter DNL / INL over those seeds after the trim of a part, p95 | 0.8 / 0.5 LSB (budget) | 0.008 / 0.209 LSB | | | model | offset |
 | model DNL against the static levels | at most 0.15 LSB | 0.021 | 0.021 | 0.023 | model, extracted, with schematics | CI |
-| missing and non-monotonic codes; SNDR (model) | | 0; 36.1 dB | 0; 36.1 dB | 0; 35.8 dB | model | CI |
+| missing and non-monotonic codes; SNDR (model) | | 0; 36.2 dB | 0; 36.3 dB | 0; 35.8 dB | model | CI |
 | IREF and VMID trims | | 4.887 uA, 0.5993 V | 4.515 uA, 0.5996 V | 5.353 uA, 0.5981 V | extracted, with schematics | CI |
 
 ### Drawn blocks alone
@@ -218,8 +217,8 @@ were drawn.
 | DAC core: DNL of the 64 static currents | at most 0.6 LSB | 0.038 | 0.016 | 0.055 | extracted | CI (`signoff/dac_core.toml`) |
 | TIA: transimpedance, amplifier and feedback network alone | 9.375 kOhm within 3%, tt | 9,380 ohm | | | extracted | CI (`signoff/tia.toml`) |
 | bias: worst output against its ratio to IREF, at 10 and 5 uA | at most 5% | 2.24% | 2.05% | 2.74% | extracted | CI (`signoff/bias.toml`) |
-| comparator: decision for +-0.5 mV after a 10 mV preset, 0.3 / 0.6 / 0.9 V, 1.25 uA | at most 20 ns | 14.1 ns | 17.4 ns | 11.6 ns | extracted | CI (`signoff/comparator.toml`) |
-| input buffer pair: systematic offset difference under DAC-like steps, 1.25 uA each | at most 0.469 mV | 5.5e-7 mV | 1.6e-7 mV | 5.6e-7 mV | extracted | CI (`signoff/hold_buffer.toml`) |
+| comparator: decision for +-0.5 mV after a 10 mV preset, 0.3 / 0.6 / 0.9 V, 1.25 uA | at most 20 ns | 14.0 ns | 19.2 ns | 11.6 ns | extracted | CI (`signoff/comparator.toml`) |
+| input buffer pair: systematic offset difference under DAC-like steps, 1.25 uA each | at most 0.469 mV | 4.3e-7 mV | 7.9e-8 mV | 5.2e-7 mV | extracted | CI (`signoff/hold_buffer.toml`) |
 
 The TIA's and the buffers' phase margins hold both ranges, since their benches sweep IREF from 4.5
 to 11.2 uA. Level 4 lies 2.3 LSB above mid-rail, 0.2 LSB below the 34 to 35 transition, and the
@@ -228,14 +227,14 @@ converts one code high in the second range at every corner and in the main range
 the row: the source array's steps are 1.2 to 1.4% shorter than the sink array's, which the former
 bias partly hid by feeding VBP 0.55% more than VBN (`doc/layout.md`). Untrimmed at tt the gain is
 about 1.5% high, since the feedback resistor now meets its own row, so levels 5 and 6 convert one
-code low, within the row. The decision-path noise of the second range sits at its budget at tt and
-over it at fast; it stands in `signoff/pending`.
+code low, within the row. The decision-path noise of the second range sits under its budget at tt
+and slow and over it at fast; it stands in `signoff/pending`.
 
-Planted faults, each caught in the CI run of 588fc8e: a late b4 latch window in the RTL (logic
+Planted faults, each caught in the CI run of 45b0023: a late b4 latch window in the RTL (logic
 bench), the TIA's Miller capacitor drawn at the feedback capacitor's size (tia_loop), the input
 buffers' nulling resistors left out, in schematic and layout (buffer_loop), one b4 sub-unit of each
 array on the b3 gate line in the layout (DNL), the TIA's output source drawn for its rest current
-(model agreement; 0.61 LSB at slow by hand on the drawn TIA), in `signoff/tia.toml` the feedback
+(model agreement; 0.61 LSB at slow), in `signoff/tia.toml` the feedback
 resistor drawn a tenth short (transimpedance), in `signoff/comparator.toml` the latch's
 cross-coupled gates drawn straight onto their nets' tracks (decision time), and in
 `signoff/hold_buffer.toml` one copy's tail drawn as one wide finger (offset difference).
@@ -293,8 +292,8 @@ routed controller (the kit's stock OpenROAD flow, `flow/run_flow.sh`).
 ## Open items
 
 What is not met stands in `signoff/pending`, which CI prints: CI's time of 30 minutes (`ci_time`,
-`doc/runtime.md`), the decision path's noise budget in both ranges (`decision_noise`,
-`narrow_decision_noise`), the sample-and-hold's pedestal in the second range at the slow and fast
+`doc/runtime.md`), the decision path's noise budget in the second range at fast
+(`narrow_decision_noise`), the sample-and-hold's pedestal in the second range at the slow and fast
 crossings (`narrow_pedestal`), and one item of the sign-off tool (`lvs_resistor_bodies`). The DAC
 core, the TIA, the bias, the comparator and the input buffer pair are drawn and extracted in every
 bench; the sample-and-hold is not drawn yet, so every row whose bench simulates it is met on the

@@ -6,32 +6,42 @@ bias, the comparator and the two input buffers as one mirrored pair. Each has it
 configuration of kind analog (`signoff/dac_core.toml`, `signoff/tia.toml`, `signoff/bias.toml`,
 `signoff/comparator.toml`, `signoff/hold_buffer.toml`: DRC, LVS, extraction and one row on the
 block alone, with a planted layout fault). `signoff/delsar.toml` simulates the extracted netlists of
-all but the comparator in every bench that holds them; for the comparator it still simulates the
-schematic (section below, `signoff/pending`). The sample-and-hold is a schematic still. `make layout`
+all five in every bench that holds them. The sample-and-hold is a schematic still. `make layout`
 writes every block's GDS under `build/layout/` (never committed), `make layout-png` the pictures.
 
 ## The converter's rows on the drawn blocks
 
-The clean-clone `.ci/run` of commit 588fc8e simulated the DAC core, the TIA, the bias and the input
-buffer pair as their extracted netlists in every bench of `signoff/delsar.toml`; the comparator is
-drawn and signed off alone (`signoff/comparator.toml`), but the converter's benches simulate its
-schematic, since with its extracted netlist narrow_decision_margin missed at slow (comparator
-section below, `signoff/pending`). signoff reports dnl, dnl_mismatch, inl and narrow_dnl as met
-(their bench, dac_static, holds the bias, the DAC core and the TIA alone), and every row whose
-bench also holds the comparator or the sample-and-hold as met on the schematic.
+The clean-clone `.ci/run` of commit 45b0023 simulated the DAC core, the TIA, the bias, the
+comparator and the input buffer pair as their extracted netlists in every bench of
+`signoff/delsar.toml`. signoff reports a row whose bench holds only drawn blocks as met (dnl,
+dnl_mismatch, inl, narrow_dnl, tia_phase_margin, buffer_phase_margin), and a row whose bench also
+holds the sample-and-hold or the kit's standard-cell inverters that drive the bench's logic inputs
+(settling, the whole-channel and model rows) as met on the schematic (`signoff sim` of buffer_loop
+and dac_settling at tt, working tree after 45b0023).
+
+Rows and budgets that moved with the extracted comparator in the converter, against the
+clean-clone run of 588fc8e, which simulated the comparator's schematic without its latch
+capacitors:
+
+| figure | corner | before | now | why |
+|---|---|---|---|---|
+| buffer_phase_margin (at least 60 deg) | tt, slow, fast | 73.3, 67.9, 67.4 deg | 72.1, 66.8, 66.0 deg | the drawn comparator's input wiring loads the buffers' outputs |
+| decision-path noise, main range (budget 469 uV) | tt, slow, fast | 393, 489, 444 uV | 346, 406, 397 uV | the drawn latch wiring (16.7 / 16.8 fF) gives back the capacitance that the schematic lost with XC5/XC6; within the budget at every corner |
+| decision-path noise, second range (budget 469 uV) | tt, slow, fast | 514, 571, 582 uV | 448, 459, 516 uV | the same; over the budget at fast (`signoff/pending`) |
+| comparator_decision, comparator alone (at most 20 ns) | slow | 17.4 ns | 19.2 ns | LAT's nmos on top of the gated set and reset stacks, which took out the cell's memory (comparator section below) |
+
+Every other row moved by less than a tenth of its margin, and the codes of every conversion and
+decision-margin input are those of the run of 588fc8e.
 
 Rows and budgets that moved with the drawn buffer pair and the comparator's schematic without its
-latch capacitors, against the clean-clone run of 6d9c292:
+latch capacitors, from the clean-clone run of 6d9c292 to that of 588fc8e:
 
 | figure | corner | before | now | why |
 |---|---|---|---|---|
 | buffer_phase_margin (at least 60 deg) | tt, slow, fast | 73.9, 68.1, 69.4 deg | 73.3, 67.9, 67.4 deg | the drawn pair's inner wiring, against Miller capacitors of 200 fF for 150 fF (buffer section below) |
-| decision-path noise, main range (budget 469 uV) | tt, slow, fast | 366, 415, 425 uV | 393, 489, 444 uV | the comparator's schematic lost its 14 fF latch capacitors to the drawn wiring, which the converter does not simulate yet |
+| decision-path noise, main range (budget 469 uV) | tt, slow, fast | 366, 415, 425 uV | 393, 489, 444 uV | the comparator's schematic lost its 14 fF latch capacitors to the drawn wiring, which the converter did not simulate then |
 | decision-path noise, second range (budget 469 uV) | tt, slow, fast | 475, 474, 557 uV | 514, 571, 582 uV | the same |
 | hold disturbance (budget 0.1 LSB) | fast, second range | 0.0074 LSB | 0.0090 LSB | the drawn buffer pair and the comparator's schematic; not taken apart |
-
-Every other row moved by less than a tenth of its margin; the codes of every conversion and
-decision-margin input are those of the run of 6d9c292.
 
 Rows that moved by more than a tenth of their margin when the TIA and the bias were drawn, from the
 figures of the clean-clone run of 14af122 (DAC core extracted, bias and TIA schematics):
@@ -517,14 +527,15 @@ XC5/XC6, the 14 fF capacitors on the latch nodes, are gone from the schematic: t
 wiring gives that capacitance, and with both the decision at 0.5 mV took over 20 ns at tt. The
 extracted latch noise is 154 uV against 163 uV of the former schematic (comparator bench, tt).
 
-The comparator bench at tt on the extracted cell, against the former schematic with XC5/XC6 and
-wire loads (the other blocks extracted): decision for 1 mV 10.43 against 7.61 ns; offset at 0.3 /
-0.6 / 0.9 V 0.14 / 0.14 / 0.18 mV against 0.016 mV at most; noise 230 against 241 uV; supply
-20.38 against 20.58 uA; power-down 0.66 against 0.48 nA; preamp gain 4.25 against 4.32. Its
-kickback onto a bare 0.5 pF capacitor through 10 kohm rose from 0.17 to 2.26 mV: INP and INN rise
-on columns beside the fold and follow columns (INP to fold_n 6.0 fF). No row or budget covers the
-bare figure; in the converter the input buffers drive the comparator, and the hold disturbance
-through them is unchanged (0.00075 against 0.00074 LSB).
+The comparator bench at tt on the extracted cell as committed (`signoff sim signoff/delsar.toml
+comparator --corner tt`, working tree after 45b0023), against the former schematic with XC5/XC6
+and wire loads (the other blocks extracted): decision for 1 mV 10.66 against 7.61 ns; offset at
+0.3 / 0.6 / 0.9 V 0.065 / 0.065 / 0.116 mV against 0.016 mV at most; noise 232 against 241 uV;
+supply 20.39 against 20.58 uA; power-down 0.63 against 0.48 nA; preamp gain 4.25 against 4.32.
+Its kickback onto a bare 0.5 pF capacitor through 10 kohm is 1.40 mV against 0.17 mV: INP and INN
+rise on columns beside the fold and follow columns. No row or budget covers the bare figure; in
+the converter the input buffers drive the comparator, and the hold disturbance through them is
+0.0005 LSB in this bench (0.00074 LSB on the former schematic).
 
 ### Planted fault
 

@@ -16,6 +16,7 @@ cost follows the number of transistors and of time points, and the solver matter
 | `.ci/run` on a clean clone, commit 2aa82ed, empty HOME, alone on the machine | 24.1 min in all; `signoff run signoff/delsar.toml` 23.3 min (spec 1,048 s, faults 347 s) | 136 min for delsar (8,135 s user, 43 s system) | the controller co-simulated in the whole-channel benches; the model and flow benches and a fourth fault added; SIGNOFF PASS on both configurations |
 | `.ci/run` on a clean clone, commit 0a881ba, empty HOME; the decision-offset target's simulations shared the machine (ten at a time for its first hour, then at nice 19) | about 78 min to the end of `signoff/delsar.toml`, which took 69.4 min (spec 3,067 s, faults 1,098 s); bias 0.2, comparator 3.1, dac_core 1.0 min | 349 min for delsar (20,955 s user, 102 s system) | DAC core, TIA, bias and input buffer pair extracted, comparator schematic; every row met, one fault's patch no longer applied (no_nulling_resistor), so delsar ended SIGNOFF FAIL and .ci/run stopped before hold_buffer and tia |
 | `.ci/run` on a clean clone, commit 588fc8e, empty HOME; the decision-offset target's last simulations ran beside it at nice 19 for its first 45 minutes | 62.9 min in all; `signoff run signoff/delsar.toml` 59.2 min (spec 2,882 s, faults 670 s); the five drawn blocks' configurations 2.9 min | 269 min for delsar (16,119 s user, 79 s system) | DAC core, TIA, bias and input buffer pair extracted, comparator schematic; every configuration SIGNOFF PASS, exit 0 |
+| `.ci/run` on a clean clone, commit 45b0023, empty HOME, alone on the machine | 59.7 min in all; `signoff run signoff/delsar.toml` 55.2 min (spec 2,332 s, faults 982 s); the five drawn blocks' configurations 3.5 min | 313 min for delsar (18,792 s user, 92 s system) | DAC core, TIA, bias, comparator and input buffer pair extracted; every configuration SIGNOFF PASS, exit 0 |
 
 Run minutes of each bench (`python3 flow/run_minutes.py build/signoff/delsar`, which `.ci/run`
 prints; each run is one ngspice thread, so its time is close to its CPU time), in the CI run of
@@ -142,3 +143,26 @@ it.
 
 CI's 30 minutes stay out of reach with the rows of both ranges at three corners; `ci_time` stands
 in `signoff/pending`.
+
+## The drawn comparator in the converter
+
+The clean-clone `.ci/run` of commit 45b0023 (empty HOME, 8 cores, alone on the machine) simulated
+the extracted comparator in every bench of `signoff/delsar.toml` as well: 59.7 minutes in all, the
+specification's rows 2,332 s and the reruns under five faults 982 s, the longest of them 16.4
+minutes. Run minutes (`python3 flow/run_minutes.py build/signoff/delsar`, as `.ci/run` printed it):
+
+| bench | run minutes | longest | runs |
+|---|---|---|---|
+| conversion | 133.5 | 3.4 | 48 |
+| dac_static | 72.2 | 2.9 | 49 |
+| model | 62.7 | 10.9 | 9 |
+| channel | 27.1 | 4.2 | 7 |
+| faults (their own folders) | 26.8 | 16.4 | 5 |
+| tia_loop | 11.7 | 3.2 | 6 |
+| macro | 11.6 | 11.6 | 1 |
+| dac_settling | 7.8 | 1.4 | 6 |
+| buffer_loop | 4.1 | 1.0 | 6 |
+| flow, powerdown, logic | 1.5 | 1.3 | 4 |
+| all | 359.1 | 16.4 | 141 |
+
+CI's 30 minutes stay out of reach; `ci_time` stands in `signoff/pending`.
