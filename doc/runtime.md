@@ -17,6 +17,7 @@ cost follows the number of transistors and of time points, and the solver matter
 | `.ci/run` on a clean clone, commit 0a881ba, empty HOME; the decision-offset target's simulations shared the machine (ten at a time for its first hour, then at nice 19) | about 78 min to the end of `signoff/delsar.toml`, which took 69.4 min (spec 3,067 s, faults 1,098 s); bias 0.2, comparator 3.1, dac_core 1.0 min | 349 min for delsar (20,955 s user, 102 s system) | DAC core, TIA, bias and input buffer pair extracted, comparator schematic; every row met, one fault's patch no longer applied (no_nulling_resistor), so delsar ended SIGNOFF FAIL and .ci/run stopped before hold_buffer and tia |
 | `.ci/run` on a clean clone, commit 588fc8e, empty HOME; the decision-offset target's last simulations ran beside it at nice 19 for its first 45 minutes | 62.9 min in all; `signoff run signoff/delsar.toml` 59.2 min (spec 2,882 s, faults 670 s); the five drawn blocks' configurations 2.9 min | 269 min for delsar (16,119 s user, 79 s system) | DAC core, TIA, bias and input buffer pair extracted, comparator schematic; every configuration SIGNOFF PASS, exit 0 |
 | `.ci/run` on a clean clone, commit 45b0023, empty HOME, alone on the machine | 59.7 min in all; `signoff run signoff/delsar.toml` 55.2 min (spec 2,332 s, faults 982 s); the five drawn blocks' configurations 3.5 min | 313 min for delsar (18,792 s user, 92 s system) | DAC core, TIA, bias, comparator and input buffer pair extracted; every configuration SIGNOFF PASS, exit 0 |
+| `.ci/run` on a clean clone, commit dd22e72 (documents after 45b0023), empty HOME, alone on the machine | 62.2 min in all; `signoff run signoff/delsar.toml` 57.5 min (spec 2,430 s, faults 1,018 s) | 327 min for delsar (19,637 s user, 98 s system) | the same rows met; every configuration SIGNOFF PASS, exit 0 |
 
 Run minutes of each bench (`python3 flow/run_minutes.py build/signoff/delsar`, which `.ci/run`
 prints; each run is one ngspice thread, so its time is close to its CPU time), in the CI run of
