@@ -28,8 +28,10 @@ xmoc ibias_c mirror bench bench sg13_lv_pmos w=10u l=8u ng=5 as=2.1p ad=2.1p ps=
 * source, stopped 3 of 40 second-range samples with 'timestep too small' at the trial latch edge,
 * and with 200 fF one of 40 main-range samples (seed 13, which ran to its end with 1 pF)
 cmirror mirror bench 1p
-* each bias pin's wiring and decoupling: without it main-range seed 33 stopped with 'timestep too
-* small' at ibias_h at a trial latch edge; with 200 fF on each it ran to its end
+* 200 fF on each bias pin, of the order of a bias line's wiring in the macro; a settled threshold
+* does not depend on it. Without it main-range seed 33 stopped with 'timestep too small' at ibias_h
+* at a trial latch edge; with it all 40 seeds of both ranges ran to their end (make decision-offset
+* at 388ad83)
 cbias_h ibias_h 0 200f
 cbias_d ibias_d 0 200f
 cbias_c ibias_c 0 200f

@@ -72,8 +72,9 @@ XM29 short lat_d AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=
 XM30 set_b LAT AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gated set and reset and the sr latch: minimum logic sizes, loads are a few fF
 XM31 set_b latch_p AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * LAT gates the upper nmos and the latch node the lower: with the latch node's device on top, the
-* inner node kept its last decision (0.14 or 0.40 V, slow) until the next LAT edge discharged it
-* through that device's gate into the latch, a memory of +-0.55 mV at the input (extracted, slow)
+* inner node kept its last decision (0.14 or 0.40 V, slow) until the next LAT edge coupled it
+* through that device's gate capacitance into the latch: offset -0.74 mV after a low decision and
+* +0.37 mV after a high one (comparator bench by bisection, extracted, slow, 0.3 V, 1.25 uA)
 XM32 set_b LAT set_s AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM33 set_s latch_p AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM34 reset_b LAT AVDD AVDD sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -358,8 +358,8 @@ def build(build_dir, klayout):
             put([n])
         ends = [max(h for _, h in t) for t in used]
         # the cross-coupled gates' tracks between two empty ones on each side, so that they
-        # see only each other; latch_n~ lower in the second channel and latch_p~ in the third,
-        # so that the short's column meets the two halves alike
+        # see only each other; latch_n~ lower in channel 2 (the nmos latch's) and latch_p~ lower
+        # in channel 3 (the pmos latch's), so that the short's column meets the two halves alike
         if cross:
             ends += [math.inf] * 2
             for net in sorted(cross, reverse=i == 3):

@@ -516,12 +516,14 @@ Other nets rise on columns beside their devices, outside the mirrored stretch.
   into IBIAS, the second range's bias; worst of +-0.5 mV after a 10 mV preset of the other sign
   at 0.3, 0.6 and 0.9 V; at most 20 ns): 14.04 ns at tt, 19.23 ns at slow, 11.61 ns at fast.
   The slow figure leaves 0.77 ns: LAT's nmos on top of each gated stack (below) cost 1.6 ns there,
-  against 17.43 ns with the former stacks; a 1 um latch-driven nmos in each stack gave 18.63 ns in
-  one trial run, not kept: its wider gates load the latch nodes, and the offset runs below were made
-  without it.
-- Systematic offset of the extracted comparator alone (comparator bench's input stepped by
-  bisection at 0.3 V, the second range's bias): +0.03 mV at tt, +0.09 mV at slow, +0.10 mV at slow
-  after a high decision in place of a low one; hand runs, not a row.
+  against 17.43 ns with the former stacks. A 1 um latch-driven nmos in each stack, on a scratch
+  copy (`signoff run signoff/comparator.toml --only drc,lvs,pex,spec`), gave 13.56 / 18.58 /
+  11.20 ns with DRC and LVS clean; not kept, since its offset and memory were not measured and the
+  decision-offset and CI runs were made with 0.5 um.
+- Systematic offset of the extracted comparator alone (the comparator bench's input stepped by
+  bisection at 0.3 V, the second range's bias, run by hand on the working tree of 503d3c9): +0.03 mV
+  at tt, +0.09 mV at slow, +0.10 mV at slow after a high decision in place of a low one; not a
+  row.
 
 XC5/XC6, the 14 fF capacitors on the latch nodes, are gone from the schematic: the drawn latch
 wiring gives that capacitance, and with both the decision at 0.5 mV took over 20 ns at tt. The
@@ -561,13 +563,8 @@ refused by LVS (XR1 L = 96 in the layout against 108 in the schematic).
   wiring on top of XC5/XC6, and logic nets on full-width tracks (LAT 70 fF, 21 fF of it to OUTN;
   short 32 fF). Logic columns beside their devices, latch_tail's columns away from the short's, and
   XC5/XC6 removed.
-- In the converter the extracted comparator missed narrow_decision_margin at slow (level 7, code 16
-  for 15): it kept a memory of its last decision, -0.74 mV after a low and +0.37 mV after a high
-  one at slow. The gated set and reset stacks had the latch-driven nmos on top; their inner node
-  held 0.14 or 0.40 V from the last decision and LAT's next edge kicked it into the latch. LAT's
-  nmos went on top, the SR latch halves were mirrored (the OUTP half had sat on the far side of the
-  cell), and the latch and short tracks were given in pairs (short to latch_p / latch_n 0.372 /
-  0.370 fF); the offset fell to +0.09 mV at slow, the same after either decision.
+- In the converter the extracted comparator missed narrow_decision_margin at slow: it kept a
+  memory of its last decision (cause and fix in `doc/failures.md`, Comparator layout).
 - DRC and LVS while drawing: contacts of 3.2 um Row fingers 0.04 um from the Metal1 end (M1.c1),
   so XM6 has 1.6 um fingers; tap contacts off the 5 nm grid read as contact bars (CntB); Metal3
   pads under the near capacitors under their minimum area (M3.d); one MIM bottom plate off the
